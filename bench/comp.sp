@@ -39,12 +39,15 @@ Rclk   clk_src   clk    50
 * Comparator in its channel loads
 * ----------------------------------------------------------------------------
 
-Xdut   inp inn clk outp outn vdda 0               comparator
+Xdut   inp inn clk outp outn decpb decnb vdda 0   comparator
 * d inputs low: every bottom plate on vref
 Xdacp  inp 0 0 0 0 0 0 0 0 0 vref 0               cdac
 Xdacn  inn 0 0 0 0 0 0 0 0 0 vref 0               cdac
 Cloadp outp      0      10f
 Cloadn outn      0      10f
+* the logic's decision gate, one clkinv_1 input
+Cloaddp decpb    0      3.1f
+Cloaddn decnb    0      3.1f
 
 .save v(inp) v(inn) v(clk) v(outp) v(outn)
 .tran 50p {tstop+period/2}

@@ -4,13 +4,16 @@ Almtic whole converter, 64-sample coherent sine
 * ============================================================================
 
 .include $ROOT/spice/almtic.spice
+.include $ROOT/bench/converter.spice
 .include $ROOT/build/xspice/almtic_logic.spice
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* 31/64 of 20 MS/s at -1 dBFS of the 1.146 V differential full scale
+* 31/64 of 20 MS/s at -1 dBFS of the 1.146 V differential full scale. A
+* longer record (samples = 256, make full256) puts the tone in bin 124.
+.param samples   = 64
 .param fin       = {31 / 64 * 20e6}
 .param amplitude = {1.146 * 10 ** (-1 / 20) / 2}
 .param phase     = 11.25
@@ -19,21 +22,8 @@ Almtic whole converter, 64-sample coherent sine
 * the noise_sampler and noise_comp benches at tt, in quadrature, as one
 * differential value that changes 25 ns away from every sampling instant.
 .param sampler_noise    = 47.5u
-.param comparator_noise = 159u
+.param comparator_noise = 178.6u
 .param noise_sigma      = {sqrt(2 * sampler_noise ** 2 + comparator_noise ** 2)}
-
-* ----------------------------------------------------------------------------
-* Supplies and reference
-* ----------------------------------------------------------------------------
-
-vdda_src vdda_s 0 {vdd}
-rdda     vdda_s vdda 1
-vccd_src vccd_s 0 {vdd}
-rccd     vccd_s vccd 1
-rssa     vssa 0 1
-rssd     vssd 0 1
-vref_src vref_s 0 {vref}
-rref     vref_s vref 10
 
 * ----------------------------------------------------------------------------
 * Input, 50 Ohm a side
@@ -46,64 +36,6 @@ vinn_src vinn_s 0 sin(0.6 {-amplitude} {fin} 0 0 {phase})
 rinn     vinn_s vinn 50
 
 * ----------------------------------------------------------------------------
-* Clocks, 50 Ohm and 100 ps edges
-* ----------------------------------------------------------------------------
-
-* clk rises at 0.15 ns + n 6.25 ns; ck1 falls 4.7 ns after the rise at 25.15 ns
-vclk_src clk_s 0 pulse(0 {vdd} 0.1n 100p 100p 3.025n 6.25n)
-rclk     clk_s clk 50
-vck1_src ck1_s 0 pulse(0 {vdd} 4.8n 100p 100p 24.9n 100n)
-rck1     ck1_s ck1 50
-vck2_src ck2_s 0 pulse(0 {vdd} 54.8n 100p 100p 24.9n 100n)
-rck2     ck2_s ck2 50
-vrst_src rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
-rrst     rst_s rst_n 50
-
-* ----------------------------------------------------------------------------
-* Trim code 32, mid-code
-* ----------------------------------------------------------------------------
-
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-vtrim5 trim5 0 {vdd}
-
-* ----------------------------------------------------------------------------
-* Converter
-* ----------------------------------------------------------------------------
-
-xdut vinp vinn clk ck1 ck2 rst_n trim0 trim1 trim2 trim3 trim4 trim5
-+ code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
-+ code2_9 code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
-+ valid1 valid2 vref vdda vssa vccd vssd almtic
-
-* output pins load, 20 fF each
-ccode1_9 code1_9 0 20f
-ccode1_8 code1_8 0 20f
-ccode1_7 code1_7 0 20f
-ccode1_6 code1_6 0 20f
-ccode1_5 code1_5 0 20f
-ccode1_4 code1_4 0 20f
-ccode1_3 code1_3 0 20f
-ccode1_2 code1_2 0 20f
-ccode1_1 code1_1 0 20f
-ccode1_0 code1_0 0 20f
-ccode2_9 code2_9 0 20f
-ccode2_8 code2_8 0 20f
-ccode2_7 code2_7 0 20f
-ccode2_6 code2_6 0 20f
-ccode2_5 code2_5 0 20f
-ccode2_4 code2_4 0 20f
-ccode2_3 code2_3 0 20f
-ccode2_2 code2_2 0 20f
-ccode2_1 code2_1 0 20f
-ccode2_0 code2_0 0 20f
-cvalid1  valid1  0 20f
-cvalid2  valid2  0 20f
-
-* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
@@ -111,22 +43,27 @@ cvalid2  valid2  0 20f
 * differential residue, so the default relative tolerance serves.
 .option reltol=1e-3 method=trap klu bypass=1
 
-* One warm-up conversion a channel, then 32 each: samples at 129.85 ns plus
-* n 50 ns, the last result at about 3.35 us.
-.tran 0.5n 3.36u
+* One warm-up conversion a channel, then samples / 2 each: samples at
+* 129.85 ns plus n 50 ns, the last result 10 ns before the end.
+.tran 0.5n {160n + samples * 50n}
 .save v(vref) v(xdut.top1p) v(xdut.top1n) v(xdut.top2p) v(xdut.top2n)
 + v(xdut.comp_clk1) v(xdut.comp_clk2)
 
 .control
+
+* The XSPICE logic makes ngspice cut trtol from 7 to 1 for the whole
+* circuit, which doubles the time points. Keep the default of an analog run.
+set xtrtol=7
+
 run
 wrdata analog.txt v(vref) v(xdut.top1p) v(xdut.top1n) v(xdut.top2p) v(xdut.top2n)
 + v(xdut.comp_clk1) v(xdut.comp_clk2)
-eprvcd xdut.xlogic.d_valid1 xdut.xlogic.d_valid2
-+ xdut.xlogic.d_code1_9 xdut.xlogic.d_code1_8 xdut.xlogic.d_code1_7 xdut.xlogic.d_code1_6
-+ xdut.xlogic.d_code1_5 xdut.xlogic.d_code1_4 xdut.xlogic.d_code1_3 xdut.xlogic.d_code1_2
-+ xdut.xlogic.d_code1_1 xdut.xlogic.d_code1_0
-+ xdut.xlogic.d_code2_9 xdut.xlogic.d_code2_8 xdut.xlogic.d_code2_7 xdut.xlogic.d_code2_6
-+ xdut.xlogic.d_code2_5 xdut.xlogic.d_code2_4 xdut.xlogic.d_code2_3 xdut.xlogic.d_code2_2
-+ xdut.xlogic.d_code2_1 xdut.xlogic.d_code2_0 > codes.vcd
+eprvcd xdut.xlogic.xgates.d_valid1 xdut.xlogic.xgates.d_valid2
++ xdut.xlogic.xgates.d_code1_9 xdut.xlogic.xgates.d_code1_8 xdut.xlogic.xgates.d_code1_7 xdut.xlogic.xgates.d_code1_6
++ xdut.xlogic.xgates.d_code1_5 xdut.xlogic.xgates.d_code1_4 xdut.xlogic.xgates.d_code1_3 xdut.xlogic.xgates.d_code1_2
++ xdut.xlogic.xgates.d_code1_1 xdut.xlogic.xgates.d_code1_0
++ xdut.xlogic.xgates.d_code2_9 xdut.xlogic.xgates.d_code2_8 xdut.xlogic.xgates.d_code2_7 xdut.xlogic.xgates.d_code2_6
++ xdut.xlogic.xgates.d_code2_5 xdut.xlogic.xgates.d_code2_4 xdut.xlogic.xgates.d_code2_3 xdut.xlogic.xgates.d_code2_2
++ xdut.xlogic.xgates.d_code2_1 xdut.xlogic.xgates.d_code2_0 > codes.vcd
 .endc
 .end

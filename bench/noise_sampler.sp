@@ -3,6 +3,7 @@
 * noise_sampler.sp   Integrated track-mode noise on one top plate
 * ============================================================================
 
+.include $ROOT/spice/sampler.spice
 .include $ROOT/spice/trimdac.spice
 
 * ----------------------------------------------------------------------------
@@ -32,14 +33,19 @@ vinpsrc  vinp_src 0        dc 0.6 ac 1
 vinnsrc  vinn_src 0        0.6
 rinp     vinp_src vinp     50
 rinn     vinn_src vinn     50
+vck1src  ck1_src  0        0
+rck1     ck1_src  ck1      50
 vck2src  ck2_src  0        {vdd}
 rck2     ck2_src  ck2      50
 
-xswp     vinp     topp     ck2 vctrl2 vdda vssa bootsw
-xswn     vinn     topn     ck2 vctrl2 vdda vssa bootsw
+* channel 1 holds, with its own loads
+xsampler vinp vinn ck1 ck2 vctrl1 vctrl2 top1p top1n topp topn vdda vssa sampler
+xdac1p   top1p 0 0 0 0 0 0 0 0 0 vref vssa cdac
+xdac1n   top1n 0 0 0 0 0 0 0 0 0 vref vssa cdac
+xcomp1   top1p top1n 0 out1p out1n dec1p dec1n vdda vssa comparator
 xdacp    topp 0 0 0 0 0 0 0 0 0 vref vssa cdac
 xdacn    topn 0 0 0 0 0 0 0 0 0 vref vssa cdac
-xcomp    topp topn 0 outp outn vdda vssa comparator
+xcomp    topp topn 0 outp outn decpb decnb vdda vssa comparator
 
 * ----------------------------------------------------------------------------
 * Held-charge probe
@@ -60,8 +66,8 @@ bheld    held     0        v = v(topp) - 2.65e-15/1.378e-12*(256*v(xdacp.b8)
 * the integral of its noise on the top plate is kT/C whatever its Ron is. Only
 * the noise bandwidth is lower than in real tracking.
 op
-let vgs = v(xswp.g) - v(vinp)
-echo "operating point: gate $&v(xswp.g) V, vgs $&vgs V, top $&v(topp) V"
+let vgs = v(xsampler.xs2p.g) - v(vinp)
+echo "operating point: gate $&v(xsampler.xs2p.g) V, vgs $&vgs V, top $&v(topp) V"
 
 * The integral stops at 100 GHz, within 1% of its value at 1 THz.
 noise v(held) vinpsrc dec 20 1k 100g

@@ -3,6 +3,7 @@ Trim DAC and Vctrl buffers starting from a supply ramp
 * startup.sp   Vctrl buffer start-up after the supply ramp
 * ============================================================================
 
+.include $ROOT/spice/sampler.spice
 .include $ROOT/spice/trimdac.spice
 
 .param ramp  = 1u
@@ -48,10 +49,7 @@ Rinn    inn_src    vinn   50
 
 Xdut    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda 0   trimdac
 
-Xsw1p   vinp top1p ck1 vctrl1 vdda 0                               bootsw
-Xsw1n   vinn top1n ck1 vctrl1 vdda 0                               bootsw
-Xsw2p   vinp top2p ck2 vctrl2 vdda 0                               bootsw
-Xsw2n   vinn top2n ck2 vctrl2 vdda 0                               bootsw
+Xsampler vinp vinn ck1 ck2 vctrl1 vctrl2 top1p top1n top2p top2n vdda 0 sampler
 Xdac1p  top1p 0 0 0 0 0 0 0 0 0 vref 0                             cdac
 Xdac1n  top1n 0 0 0 0 0 0 0 0 0 vref 0                             cdac
 Xdac2p  top2p 0 0 0 0 0 0 0 0 0 vref 0                             cdac

@@ -7,6 +7,17 @@
 .include $ROOT/spice/trimdac.spice
 
 * ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+
+* trtol = 1e6 turns truncation-error control off, so the time grid below sets
+* every step. reltol = 1e-5 brings each operating point's Vctrl2 within a few
+* uV: at the sign-off 1e-4 it was off by up to 0.1 mV, which scattered the
+* steps by 0.05 ps. Device bypass is left off, because at ff_hot and -40 C it
+* let gmin stepping end on a false operating point with vdda at 1.76 V.
+.options klu trtol=1e6 reltol=1e-5
+
+* ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
 
@@ -40,9 +51,18 @@ vck2src  ck2_src  0        pulse(0 {vdd} 51n 100p 100p 24.9n 100n)
 rck1     ck1_src  ck1      50
 rck2     ck2_src  ck2      50
 
-* Breakpoints every 25 ps from 25.45 to 26.95 ns put every run on the same
-* time grid around its sampling edge, so that the runs share one numerical error.
-vgrid    grid     0        pulse(0 1m 25.45n 25p 25p 0 50p 30)
+* Time grid. With truncation-error control off, the step is set by these
+* corners, the source corners and tmax alone, so every run of either channel
+* takes the same steps through the clock rise and its sampling edge. Adaptive
+* steps differed from run to run and scattered the trim steps by 0.4 ps. The
+* corners are 25 ps apart where the gate peaks just after the clock edge.
+vgrid    grid     0        pwl(0 0 1.000n 1m 1.100n 0 1.200n 1m
++ 1.300n 0   1.400n 1m   1.500n 0   1.600n 1m   1.700n 0
++ 1.800n 1m   1.900n 0   2.000n 1m   3.000n 0   4.000n 1m
++ 5.000n 0   25.500n 1m   25.800n 0   26.100n 1m   26.125n 0
++ 26.150n 1m   26.175n 0   26.200n 1m   26.225n 0   26.250n 1m
++ 26.300n 0   26.350n 1m   26.400n 0   26.450n 1m   26.500n 0
++ 26.550n 1m   26.600n 0   26.650n 1m   26.700n 0)
 rgrid    grid     0        1meg
 
 * Ron probe, a 20 uA step into the channel 2 p top plate, open unless altered
@@ -59,8 +79,8 @@ xdac1p   top1p 0 0 0 0 0 0 0 0 0 vref vssa cdac
 xdac1n   top1n 0 0 0 0 0 0 0 0 0 vref vssa cdac
 xdac2p   top2p 0 0 0 0 0 0 0 0 0 vref vssa cdac
 xdac2n   top2n 0 0 0 0 0 0 0 0 0 vref vssa cdac
-xcomp1   top1p top1n 0 out1p out1n vdda vssa comparator
-xcomp2   top2p top2n 0 out2p out2n vdda vssa comparator
+xcomp1   top1p top1n 0 out1p out1n dec1p dec1n vdda vssa comparator
+xcomp2   top2p top2n 0 out2p out2n dec2p dec2n vdda vssa comparator
 
 * The top plates float in hold. 1 TOhm to 0.6 V gives the operating point a
 * level for them, and its 1.4 s time constant is invisible in a 100 ns run.
@@ -70,10 +90,60 @@ rbleed1n top1n    bleed    1e12
 rbleed2p top2p    bleed    1e12
 rbleed2n top2n    bleed    1e12
 
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
 * comparators in reset, latches set one way in every run
 .ic v(out1p)={vdd} v(out1n)=0 v(out2p)={vdd} v(out2n)=0
 
+* Newton alone does not find the Vctrl buffers' error amplifiers from a cold
+* start, and gmin stepping took 800 iterations in every run. The control block
+* solves one operating point that way, copies the amplifier nodes of that
+* solution into these nodesets and reloads the circuit. Every later operating
+* point then converges in a few tens of iterations.
+.param ns_am1   = 1.0   ns_o11   = 1.0   ns_x1    = 0.75  ns_tail1 = 0.5
+.param ns_am2   = 1.0   ns_o12   = 1.0   ns_x2    = 0.75  ns_tail2 = 0.5
+.param nf_am1   = 0     nf_o11   = 0     nf_x1    = 0     nf_tail1 = 0
+.param nf_am2   = 0     nf_o12   = 0     nf_x2    = 0     nf_tail2 = 0
+.nodeset v(xtrim.xbuf1.am)={ns_am1+nf_am1} v(xtrim.xbuf1.o1)={ns_o11+nf_o11}
++ v(xtrim.xbuf1.x)={ns_x1+nf_x1} v(xtrim.xbuf1.tail)={ns_tail1+nf_tail1}
+.nodeset v(xtrim.xbuf2.am)={ns_am2+nf_am2} v(xtrim.xbuf2.o1)={ns_o12+nf_o12}
++ v(xtrim.xbuf2.x)={ns_x2+nf_x2} v(xtrim.xbuf2.tail)={ns_tail2+nf_tail2}
+
+* In hold the switches' gate, discharge and boost nodes sit at 0 V and the
+* top plates near 0.3 V, set by leakage. At -40 C the seeded points still
+* needed gmin stepping without these nodesets.
+.nodeset v(xsampler.xs1p.g)=0 v(xsampler.xs1p.x1)=0 v(xsampler.xs1p.x2)=0
++ v(xsampler.xs1p.cb)=0 v(xsampler.xs1n.g)=0 v(xsampler.xs1n.x1)=0
++ v(xsampler.xs1n.x2)=0 v(xsampler.xs1n.cb)=0 v(xsampler.xs2p.g)=0
++ v(xsampler.xs2p.x1)=0 v(xsampler.xs2p.x2)=0 v(xsampler.xs2p.cb)=0
++ v(xsampler.xs2n.g)=0 v(xsampler.xs2n.x1)=0 v(xsampler.xs2n.x2)=0
++ v(xsampler.xs2n.cb)=0
+.nodeset v(top1p)=0.3 v(top1n)=0.3 v(top2p)=0.3 v(top2n)=0.3
+
 .control
+op
+let am1 = v(xtrim.xbuf1.am)
+let o11 = v(xtrim.xbuf1.o1)
+let x1 = v(xtrim.xbuf1.x)
+let tail1 = v(xtrim.xbuf1.tail)
+let am2 = v(xtrim.xbuf2.am)
+let o12 = v(xtrim.xbuf2.o1)
+let x2 = v(xtrim.xbuf2.x)
+let tail2 = v(xtrim.xbuf2.tail)
+* alterparam takes six digits, so each value goes in as a coarse part and
+* a remainder. A trim run at tt with seeds rounded to 10 uV, and device
+* bypass on, fell back to gmin stepping in 44 of its 75 operating points.
+foreach node am1 o11 x1 tail1 am2 o12 x2 tail2
+  let coarse = floor($node*1e4)/1e4
+  let fine = $node - coarse
+  alterparam ns_$node = $&coarse
+  alterparam nf_$node = $&fine
+end
+reset
+destroy all
+
 save v(top1p) v(top1n) v(top2p) v(top2n) v(vinp) v(vinn) v(vctrl1) v(vctrl2)
 + v(xsampler.xs1p.g) v(xsampler.xs1n.g) v(xsampler.xs2p.g) v(xsampler.xs2n.g)
 
@@ -86,13 +156,17 @@ save v(top1p) v(top1n) v(top2p) v(top2n) v(vinp) v(vinn) v(vctrl1) v(vctrl2)
 * step in a hold phase moves the next held value by a fraction of a mV, so a
 * run in which both channels sample would give the second a history that the
 * first lacks. With one channel sampling, the 50 ns between the clocks plays
-* no part, and both channels see the same time grid.
+* no part, and both channels see the same time grid. The 25 ns track phase
+* stays, because the switch has not settled from the clock rise a few ns
+* after it: with 3.9 ns of track the held value moved by 1.3 mV. The ramp
+* ends at 27.5 ns, and the held value at 28.55 ns is within 0.04 mV of its
+* value at 31.05 ns at every corner.
 let logic  = @vsupply[dc]
 let edge   = 26.05n
 let delay  = 0.45n
 let half   = 1n
-let read   = edge + 5n
-let stop   = read + 0.5n
+let read   = edge + 2.5n
+let stop   = read + 0.1n
 let tmax   = 1n
 let mid    = 0.6
 let first  = 1n
@@ -103,14 +177,14 @@ shell rm -f held.txt
 * Channel 1 at the mid-tap, ramp delayed by known offsets
 * ----------------------------------------------------------------------------
 
-* rising ramps at nine offsets, then a falling ramp at offset 0 for the pedestal
+* rising ramps at five offsets, then a falling ramp at offset 0 for the pedestal
 alter vck1src pulse = [ 0 $&logic $&first 100p 100p 24.9n 100n ]
 alter vck2src pulse = [ 0 $&logic $&never 100p 100p 24.9n 100n ]
-let offsets = (vector(9) - 4)*50p
+let offsets = (vector(5) - 2)*100p
 let i = 0
-while i < 10
+while i < 6
   let dir = 1
-  if i = 9
+  if i = 5
     let dir = -1
     let offset = 0
   else
@@ -145,22 +219,19 @@ end
 * ----------------------------------------------------------------------------
 
 * The p and n halves mirror each other, so a falling ramp repeats a rising one
-* with the sign of the pedestal turned. Falling ramps run at codes 0, 16, 32,
-* 48 and 63 only, and the pedestal found there is interpolated between them.
+* with the sign of the pedestal turned. Falling ramps run at codes 0 and 63
+* only, and the pedestal found there is interpolated between them.
 alter vck1src pulse = [ 0 $&logic $&never 100p 100p 24.9n 100n ]
 alter vck2src pulse = [ 0 $&logic $&first 100p 100p 24.9n 100n ]
 let t0 = edge + delay - half
 let t1 = edge + delay + half
 let run = 0
-while run < 69
+while run < 66
   if run < 64
     let code = run
     let dir = 1
   else
-    let code = 16*(run - 64)
-    if code = 64
-      let code = 63
-    end
+    let code = 63*(run - 64)
     let dir = -1
   end
   let rest = code
@@ -198,10 +269,12 @@ end
 
 * Flat 0.6 V input, ck2 tracking from 51 to 76 ns. The probe charges the
 * floating top plate from 30 to 40 ns (capacitance) and then drives the
-* tracking switch from 60 to 70 ns (Ron).
+* tracking switch from 60 to 70 ns (Ron). The time grid moves to the clock
+* rise at 51 ns: without it, Vgs in track read 2 mV low and Ron 0.7% high.
 alter vck2src pulse = [ 0 $&logic 51n 100p 100p 24.9n 100n ]
 alter vinpsrc pwl = [ 0 $&mid 1 $&mid ]
 alter vinnsrc pwl = [ 0 $&mid 1 $&mid ]
+alter vgrid pwl = [ 0 0 51n 1m 51.1n 0 51.2n 1m 51.3n 0 51.4n 1m 51.5n 0 51.6n 1m 51.7n 0 51.8n 1m 51.9n 0 52n 1m 53n 0 54n 1m 55n 0 ]
 alter iprobe pwl = [ 0 0 30n 0 30.1n 20u 40n 20u 40.1n 0 60n 0 60.1n 20u 70n 20u 70.1n 0 1 0 ]
 foreach code 0 32 63
   let rest = $code

@@ -151,3 +151,65 @@ was checked against the design as built, and the table gives the outcome.
      - gain bench through scripts/fine_gain.py, whose tests put a known
        input on both sides of a last-bit transition and give two channels
        equal gain with opposite comparator offsets.
+
+3 Review of the revised plan
+============================
+
+After the whole converter first ran at typical, the plan gained the trim
+register and output stream, a timing budget for the bit loop, the model
+bench, a configuration of its own for the drawn sampler, the flow and the
+planted faults. One more reading of those parts found three faults, given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Once the sampler is drawn every bench simulates its extraction, so a
+       planted fault in the bootsw schematic (boost capacitor precharged
+       from vdda) changes nothing that runs, and the model and the
+       transistor sweep would both go flat and still agree.
+     - high
+     - The fault that must move a figure of the model exchanges the two
+       buffer inputs in trimdac.spice. Channel 1 then follows the code and
+       channel 2 sits at tap 32, so the search runs to a rail. The model
+       bench prints the residual also when the search reports out of range.
+     - The fault entry aimed at residual_plus50, which comes with the model
+       bench (not built yet, pending key fault_trim_buffer_inputs).
+   * - 14
+     - With each decision held in a falling-edge flip-flop, the bit loop at
+       ss, 1.6 V and a 5% derate is 6.78 ns (clock gate 0.29 ns, comparator
+       2.4 ns, enable and setup 0.84 ns, flip-flop and driver 1.25 ns, DAC
+       2.0 ns) against the 6.25 ns period.
+     - high
+     - Each decision passes a latch (sky130_fd_sc_hd dlrtp_1) that its own
+       clock gate opens in the cycle of its comparison. The latch takes the
+       comparator's decision outputs, which are both high in reset, so a DAC
+       bit moves once, when its decision is made. The flip-flops only count
+       cycles and hold the result. Each converter run carries the Liberty
+       delays of its own corner.
+     - The RTL bench gives the comparator random decision delays of 0.1 to
+       2.9 ns and, one comparison in eight, a reset only 10 ps after its
+       clock falls. It checks every code, one rise for each weight while the
+       comparator clock is high, and the plates back on vref after cycle 12.
+       sndr_corners runs with the delays of each corner. The flow's slack
+       rows come with the OpenROAD flow (not built yet).
+   * - 15
+     - The sign-off run runs the faults last, one core each. On two cores
+       the model fault alone reruns the model bench at three corners on one
+       core, 24 minutes after everything else, and the run passes the
+       120-minute limit.
+     - high
+     - The budget counts the build, half of the benches and then the longest
+       fault as the wall time on two cores. The model bench is held to 6
+       CPU-minutes a corner and the trim sweep to 3.5 CPU-minutes a point.
+     - The CPU time of each bench and of the whole run, recorded at every
+       landing. The faults of this release (tapmux selects on the short DC
+       bench of the trim DAC, a missing via on LVS of the sampler) take
+       FAULTCPU.

@@ -43,6 +43,25 @@ synthesised by Yosys to generic gates (flow/synth_gates.tcl), as XSPICE
 digital primitives, whose state ngspice rolls back with the analog step. The
 d_cosim wrapper stays for runs of the logic alone.
 
+1.4 An XSPICE gate dropped a pulse
+----------------------------------
+
+With the Liberty delays of each corner in the gate netlist, the first tt run
+of the whole converter showed the cycle count jumping from 6 to 15. A gate
+with unequal rise and fall delays does not post an input change that puts
+its output back, so an earlier pending edge still landed. Every gate,
+flip-flop and latch now takes its slower edge for both edges.
+
+1.5 Latches from the RTL closed late
+------------------------------------
+
+The first bit latches were written as always_latch. Yosys read_verilog warns
+that a latch was inferred, and read_slang maps it without a warning but puts
+the clear into the enable through a nand2b (0.17 ns at tt, 0.33 ns at ss),
+so the latch closed after the comparator clock fell. The sky130_fd_sc_hd
+dlrtp_1 cells are now placed in the RTL, each with its own clock gate on
+GATE and the clear on RESET_B.
+
 2 Simulation time
 =================
 
@@ -57,6 +76,30 @@ bypass brought the same 60 ns to 19 s. A larger truncation-error factor
 (trtol = 10) and a 2 ns step cap then gave no fewer time points on a 300 ns
 slice, and with the tap tree of 5.6 the whole record still takes 15 to 18
 CPU-minutes at tt, over its 12-minute budget.
+
+2.2 The XSPICE logic cut the truncation tolerance of the whole circuit
+-----------------------------------------------------------------------
+
+With any XSPICE device in a deck, ngspice lowers trtol from 7 to 1 for every
+device, and says so in the log ("Reducing trtol to 1 for xspice 'A'
+devices"). That is why the trtol of 2.1 changed nothing. ``set xtrtol=7`` in
+the control block of the full and gain benches keeps the analog default. A
+600 ns slice of the full bench at tt went from 12745 to 6637 time points and
+from 163 to 97 CPU-seconds, and the whole run from 14.4 to 9.4 CPU-minutes.
+Against the run at trtol 1, 8 of the 64 codes moved by 1 LSB and the SNDR
+from 56.05 to 56.51 dB. The earlier run at reltol 1e-4 and chgtol 1e-16
+moved 5 codes by 1 LSB from the same trtol 1 run, so this change is within
+the scatter that the record already had. The gain bench takes 0.99
+CPU-minutes a sample at tt (nominal run).
+
+2.3 The power bench averaged twice as long as it needed
+-------------------------------------------------------
+
+The power bench averaged over four conversions a channel, 540 ns of
+transient with the logic as transistors, in 16.5 CPU-minutes. In the same run
+the first two conversions gave 0.7427 mW and all four 0.7421 mW, because
+every conversion switches the same number of DAC bits and clocks the same
+flip-flops. The bench now stops at 340 ns.
 
 3 DAC
 =====
@@ -169,6 +212,26 @@ never switch. The taps sit at 0.68 to 0.83 of vdda, where a PMOS with its gate
 at vssa conducts well, so the tree is now PMOS only, 150 transistors, and the
 same slice takes 56 s.
 
+5.7 The follower loop could not be read at node x
+--------------------------------------------------
+
+The inner loop of the buffer (x through M2 and M1 back to x) had no margin
+figure. A 2 kOhm gate resistor RG now sits between x and M2, and the fvf
+bench breaks the loop across it as it does the outer loop across RS. Three
+faults were met on the way. A voltage injection alone is wrong at x, whose
+impedance is as high as the gate's, so a current injection into x follows
+and the post script combines both ratios. The resistance parameter of the
+kit's poly resistor is the one at its nominal temperature, which at 85 C
+turned the low-frequency ratio negative. RG is now measured in the circuit
+from a DC current through it. With the outer loop closed, the outer
+amplifier sets the DC of x, so the follower loop is read with g1 held by 1 F
+in those AC runs alone. The first, wrong readings of 42 to 44 degrees at tt
+led to two trials that were reverted: an 11 to 16.5 pF decoupling capacitor,
+which lowered the margin, and a 0.21 to 0.4 pF CX, which raised it but left
+1.1 mV of recharge error at the sampling instant. The follower loop now
+reads 61 to 70 degrees at tt, ss_cold and ff_hot with the capacitors as
+before (fvf bench, schematic).
+
 6 Bootstrapped switch and trim bench
 ====================================
 
@@ -212,14 +275,51 @@ The floating top plates forced gmin stepping in every operating point. A
 constant, which a 100 ns run cannot see. The comparator latches alternated
 their state between runs, and are now set by initial conditions.
 
-6.6 Step scatter from the charge tolerance
-------------------------------------------
+6.6 Step scatter from the time steps and the operating point
+-------------------------------------------------------------
 
-The steps scatter by about 0.4 ps from the default charge tolerance of
-ngspice acting on the floating top plates. With chgtol = 1e-16 the steps were
-2.67 to 3.03 ps over codes 0 to 59, but the run exceeded 20 CPU-minutes, so
-the bench keeps the default. Its step non-uniformity of 22% is therefore an
-upper bound, against the 10% of the trim budget.
+The steps scattered by about 0.4 ps from code to code. There were two
+causes: adaptive time steps that differed from run to run (about 47 rejected
+steps a run), and the operating-point tolerance on Vctrl2, which at reltol
+1e-4 was off by up to 0.1 mV (0.05 ps). These were tried on 9-run subsets:
+
+- the old 25 ps grid: 4.9 s a run, 0.13 ps error;
+- reltol 1e-5 and chgtol 1e-16: 18.6 s a run, smooth;
+- chgtol 1e-16 alone: 8.5 s a run, 0.055 ps;
+- reltol 3e-5 and chgtol 1e-15: 8.9 s a run, 0.036 ps;
+- a 5 ps grid with truncation control on: 10.2 s a run, 0.35 ps;
+- truncation control off (trtol 1e6) with a fixed grid of corners: 3.0 s a
+  run, within 0.013 ps of a grid twice as fine.
+
+The bench now runs with trtol 1e6, reltol 1e-5 and a fixed grid (100 ps over
+1 to 2 ns, 1 ns to 5 ns, 25 to 50 ps around the edge). At tt its steps are
+2.663 to 2.815 ps. A rerun with reltol 1e-5, chgtol 1e-16, truncation control
+on, no grid and a 0.1 ns step cap agrees within 0.041 ps at every code (0.015
+ps rms), and Ron within 0.1%. Without grid corners at the gate peak after the
+clock edge, the largest Vgs read 6.6 mV low.
+
+6.7 Every operating point needed gmin stepping
+----------------------------------------------
+
+Newton from a cold start did not find the error amplifiers of the Vctrl
+buffers (about 1950 iterations), so every one of the 82 runs spent 1.9 s in
+gmin stepping. KLU, more gmin steps, source stepping, noopiter, gminfactor,
+rshunt, another gmin, itl1 up to 3000 and a 1 GOhm top-plate bleed did not
+help, and a nodeset on Vctrl converges only if it is exact within a few uV.
+The bench now solves one operating point per corner and temperature with gmin
+stepping, copies the amplifier nodes into nodesets (as a coarse part and a
+remainder, because alterparam keeps six digits) and reloads. At -40 C the
+switch nodes also need nodesets. Calibration offsets went from 9 to 5, which
+moved the steps by at most 0.0045 ps, and falling ramps from 5 codes to 2,
+because the pedestal was exactly 0 at all five. The bench takes 3.29
+CPU-minutes at tt (27 C, schematic sampler, one idle core).
+
+6.8 Device bypass gave a false operating point
+----------------------------------------------
+
+With bypass on, gmin stepping at ff_hot and -40 C ended with vdda at 1.76 V
+and Vctrl at 0.82 V, and the seeded points failed. Bypass is off in the trim
+and trim DAC benches.
 
 7 Sign-off run
 ==============
@@ -245,3 +345,100 @@ relative error of a single 1 x 1 um unit, sixteen times the right figure for
 the 256-unit MSB. A project symbol, xschem/cap_mim_array.sym, passes mult as
 well, and the capacitance of each array element is unchanged (677.1 fF for
 the MSB at tt).
+
+8 Conversion accuracy
+=====================
+
+8.1 DAC steps that depend on the top-plate voltage
+--------------------------------------------------
+
+At tt the converter had about 0.36 LSB rms of error beyond quantisation,
+against 0.2 LSB in the SNDR budget. The full bench at tt (64 samples, schematic,
+56.51 dB) was taken apart from its saved top-plate waveforms. Against the
+held top-plate value the codes err by 0.46 LSB rms, of which quantisation is
+0.29 LSB and a cubic bow only 0.12 LSB. The MSB step grows by 2.5 LSB/V of the
+switching plate's voltage (0.60 to 1.08 V) and the bit-7 step by 3.1 LSB/V,
+with 0.08 LSB left after a fit. A SAR model with only these two slopes
+gives 55.1 to 56.5 dB over three input phases, where an ideal one gives 60.3
+to 62.5 dB, and the same figure at 0.94 and 9.69 MHz. This is the spread
+static error of the record.
+
+A one-channel bench that switches the MSB from six DC inputs (plate 0.63 to
+1.12 V) found the MSB step rising by 0.90 LSB over that span. With the
+comparator held in reset it rose by 0.42 LSB, with the comparator replaced by
+a linear 80 fF by 0.66 LSB, and with the drain junction of the sampling
+switch removed by 0.64 LSB. The small-signal top-plate capacitance (comparator
+in reset) falls from 1463.2 fF at 0.02 V to 1456.5 fF at 1.12 V. So about
+half of the effect comes from the comparator input pair, whose gate charge
+after a comparison depends on the plate voltage, a quarter from the switch
+junction and the rest from the overlap capacitances. A p+/nwell diode to vdda
+as a complementary junction (20 um2) flattened the upper end but not the
+steep part near 0 V.
+
+The comparator's part comes from its tail node, which floats in reset and
+settles through the input pair at a level set by the last decision and the
+plate voltage. A reset device that tied the tail to ground while the clock
+was low cut the MSB step's rise to 0.39 LSB, clocked or not, and with an 8 um
+tail switch a 1.1 mV decision at 0.65 V, ss and -40 C took 1.74 ns instead
+of 2.05 ns. In the whole converter, with the bit latches of 1.5, the step
+slopes fell to 0.9 to 1.2 LSB/V, but 32 to 65 decisions of the 64-sample
+record went against inputs of up to 2.9 LSB, and the SNDR fell to 51.5 dB at
+tt, 53.0 dB at ss_cold and 51.6 dB at ff_hot. The change was withdrawn. The
+item stays open: the SNDR at tt is 56.7 dB against its 55 dB limit, and the
+58 dB aim on the extracted sampler is not reached.
+
+Other sources were measured and are small. The sampling network alone, read
+10 ns after each edge at 9.69 MHz through 50 Ohm, gives 76.1 dB with its third
+harmonic at -76.4 dBc (76.6 dB from a 1 Ohm source). Tying the switch body to
+its input made it worse (67.0 dB). The comparator's systematic offset is
+below 0.01 mV at common modes of 0.03, 0.3 and 0.6 V. Vref at the comparator
+clock edges has 0.21 mV rms, under 0.05 LSB. 12 of about 580 decisions went
+against the input sign, all but one within 0.25 LSB of the threshold, where a
+wrong decision costs no more than quantisation.
+
+9 Sampler layout
+================
+
+9.1 Device generator quirks
+---------------------------
+
+Magic's transistor generator takes its width per finger, so the first test
+drew 2 x 8 um for W = 8 um, nf = 2. The script now passes W/nf. Below
+L = 0.26 um with more than one finger (MS, MIN, MTOP) the generator puts the
+gate contacts alternately on top and bottom, whatever its contact options
+say, so a metal1 loop joins them. The first bootsw also failed Magic's DRC
+on metal3 area at the capacitor via stack (now a 0.6 um pad) and on metal1
+area from an off-by-one in the finger positions.
+
+9.2 Input-to-output coupling in hold
+------------------------------------
+
+The first extraction had 29 fF from vin to vout of each switch, through long
+drops across the routing channel. With the vin and vout tracks just under the
+row it was 14.9 fF, of which 9.2 fF belongs to the generator's 12-finger
+switch itself (measured on a bare device). That is 1.1% of the 1.38 pF top
+plate, which the schematic did not have, and the input keeps moving through
+the conversion. The full bench at tt on that extraction gave 47.5 dB. On the
+schematic, 14.9 fF from each input to its own top plates gave 44.9 dB, and
+the same capacitance added from the other input gave 57.1 dB. Each bootsw
+now holds MD, a copy of the switch held off, from the other input (vinx) to
+vout, and its vinx track runs between the vin and vout tracks. The extraction
+now has 14.5 fF from each top plate's own input and 13.0 fF from the other.
+
+9.3 Clock-to-clock coupling
+---------------------------
+
+ck1 and ck2 on adjacent buses coupled by 62 fF. Each clock now runs between
+vdda and vssa, and they extract to 103.9 and 103.8 fF.
+
+9.4 The drawn gate net widened the trim step
+--------------------------------------------
+
+On the first extraction the trim bench at tt gave a mean step of 3.71 ps
+instead of 2.72 ps on the schematic, and 4.28 ps at 85 C against the 4 ps
+limit. The gate net g carries 20 fF of wiring against the 5 fF estimate, and
+near the threshold the switch's own gate capacitance is mostly overlap, so
+the turn-off ramp slowed by about a third. With the mirror at 24 times the
+reference instead of 18, the largest step was 3.46 ps (ss_cold, 85 C) but
+the span at ff_hot and -40 C only -58.4 to +59.5 ps (trim bench, extracted).
+The mirror is now 22 times the reference, which scales both by 1.09.

@@ -14,6 +14,7 @@ yosys opt_clean -purge
 # constants and port-to-port nets need real cells in a SPICE netlist
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys splitnets -ports
+yosys opt_clean -purge
 yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
 yosys opt_clean -purge
 

@@ -14,24 +14,24 @@ module almtic_cosim (
 );
 
     almtic_logic logic_top (
-        .clk       (din[7]),
-        .rst_n     (din[6]),
-        .ck1       (din[5]),
-        .ck2       (din[4]),
-        .comp1_p   (din[3]),
-        .comp1_n   (din[2]),
-        .comp2_p   (din[1]),
-        .comp2_n   (din[0]),
-        .comp_clk1 (dout1[29]),
-        .dac1_p    (dout1[28:20]),
-        .dac1_n    (dout1[19:11]),
-        .code1     (dout1[10:1]),
-        .valid1    (dout1[0]),
-        .comp_clk2 (dout2[29]),
-        .dac2_p    (dout2[28:20]),
-        .dac2_n    (dout2[19:11]),
-        .code2     (dout2[10:1]),
-        .valid2    (dout2[0])
+        .clk          (din[7]),
+        .rst_n        (din[6]),
+        .ck1          (din[5]),
+        .ck2          (din[4]),
+        .decision1_pb (din[3]),
+        .decision1_nb (din[2]),
+        .decision2_pb (din[1]),
+        .decision2_nb (din[0]),
+        .comp_clk1    (dout1[29]),
+        .dac1_p       (dout1[28:20]),
+        .dac1_n       (dout1[19:11]),
+        .code1        (dout1[10:1]),
+        .valid1       (dout1[0]),
+        .comp_clk2    (dout2[29]),
+        .dac2_p       (dout2[28:20]),
+        .dac2_n       (dout2[19:11]),
+        .code2        (dout2[10:1]),
+        .valid2       (dout2[0])
     );
 
 endmodule

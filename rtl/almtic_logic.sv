@@ -9,10 +9,10 @@ module almtic_logic (
     input  logic       rst_n,
     input  logic       ck1,
     input  logic       ck2,
-    input  logic       comp1_p,
-    input  logic       comp1_n,
-    input  logic       comp2_p,
-    input  logic       comp2_n,
+    input  logic       decision1_pb,
+    input  logic       decision1_nb,
+    input  logic       decision2_pb,
+    input  logic       decision2_nb,
     output logic       comp_clk1,
     output logic       comp_clk2,
     output logic [8:0] dac1_p,
@@ -26,29 +26,29 @@ module almtic_logic (
 );
 
     sar_ctrl channel1 (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cks      (ck1),
-        .comp_p   (comp1_p),
-        .comp_n   (comp1_n),
-        .comp_clk (comp_clk1),
-        .dac_p    (dac1_p),
-        .dac_n    (dac1_n),
-        .code     (code1),
-        .valid    (valid1)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .cks         (ck1),
+        .decision_pb (decision1_pb),
+        .decision_nb (decision1_nb),
+        .comp_clk    (comp_clk1),
+        .dac_p       (dac1_p),
+        .dac_n       (dac1_n),
+        .code        (code1),
+        .valid       (valid1)
     );
 
     sar_ctrl channel2 (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cks      (ck2),
-        .comp_p   (comp2_p),
-        .comp_n   (comp2_n),
-        .comp_clk (comp_clk2),
-        .dac_p    (dac2_p),
-        .dac_n    (dac2_n),
-        .code     (code2),
-        .valid    (valid2)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .cks         (ck2),
+        .decision_pb (decision2_pb),
+        .decision_nb (decision2_nb),
+        .comp_clk    (comp_clk2),
+        .dac_p       (dac2_p),
+        .dac_n       (dac2_n),
+        .code        (code2),
+        .valid       (valid2)
     );
 
 endmodule

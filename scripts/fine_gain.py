@@ -62,20 +62,39 @@ def read_log(path):
 PICKS = {1: (1, 2), 2: (0, 2)}
 
 
-def figures(results, values, picks=PICKS):
+def fine_codes(results, values, picks=PICKS):
+    """{channel: [fine code at level a, fine code at level b]}"""
     conversions = {}
     for channel in (1, 2):
         codes = [code for _, number, code in sorted(results) if number == channel]
         if len(codes) <= max(picks[channel]):
             raise ValueError(f"channel {channel} has {len(codes)} results, {max(picks[channel]) + 1} needed")
         conversions[channel] = [codes[index] for index in picks[channel]]
-    gains = {}
-    for channel in (1, 2):
-        fine = [fine_code(conversions[channel][index],
-                          values[f"top{channel}p_{level}"] - values[f"top{channel}n_{level}"])
-                for index, level in enumerate("ab")]
-        gains[channel] = channel_gain(fine[0], fine[1], values["level_a_v"], values["level_b_v"])
+    return {channel: [fine_code(conversions[channel][index],
+                                values[f"top{channel}p_{level}"] - values[f"top{channel}n_{level}"])
+                      for index, level in enumerate("ab")]
+            for channel in (1, 2)}
+
+
+def figures(results, values, picks=PICKS):
+    fine = fine_codes(results, values, picks)
+    gains = {channel: channel_gain(fine[channel][0], fine[channel][1], values["level_a_v"], values["level_b_v"])
+             for channel in (1, 2)}
     return gains[1], gains[2], mismatch_pct(gains[1], gains[2])
+
+
+def offsets(results, values, picks=PICKS):
+    """Each channel's offset in LSB: its fine code at zero input, less 511.
+
+    Nine switched decisions and the residue add up to the top-plate input
+    plus 511 LSB, so an ideal channel reads 511 at zero.
+    """
+    fine = fine_codes(results, values, picks)
+    found = {}
+    for channel in (1, 2):
+        gain = channel_gain(fine[channel][0], fine[channel][1], values["level_a_v"], values["level_b_v"])
+        found[channel] = fine[channel][0] - gain * values["level_a_v"] / LSB - 511
+    return found[1], found[2]
 
 
 def main(argv):
@@ -85,9 +104,12 @@ def main(argv):
     results = read_results(os.path.join(folder, "codes.vcd"))
     values = read_log(os.path.join(folder, "run.log"))
     gain1, gain2, mismatch = figures(results, values)
+    offset1, offset2 = offsets(results, values)
     print(f"gain1 = {gain1:.6f}")
     print(f"gain2 = {gain2:.6f}")
     print(f"mismatch_pct = {mismatch:.5f}")
+    print(f"offset1_lsb = {offset1:.4f}")
+    print(f"offset2_lsb = {offset2:.4f}")
 
 
 if __name__ == "__main__":

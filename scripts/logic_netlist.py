@@ -5,43 +5,98 @@
 """Write the synthesised logic as one .subckt almtic_logic.
 
 Usage:
-  logic_netlist.py spice  NETLIST.json TOP KIT_SPICE OUT.spice
-  logic_netlist.py xspice NETLIST.json TOP OUT.spice
+  logic_netlist.py spice   NETLIST.json TOP KIT_SPICE OUT.spice
+  logic_netlist.py xspice  NETLIST.json TOP DELAYS.toml CORNER OUT.spice
+  logic_netlist.py wrapper NETLIST.json TOP OUT.spice
 
 spice: sky130_fd_sc_hd instances, for the transistor-level power bench.
 xspice: XSPICE digital gates behind adc and dac bridges, for the converter
-benches. Vector ports become one node a bit, NAME_BIT, most significant bit
-first, in the order of the Verilog ports, followed by vccd and vssd.
+benches, as the subcircuit TOP_gates with the delays of one corner from the
+file that scripts/logic_delays.py writes.
+wrapper: the subcircuit TOP around one TOP_gates, which sign-off takes from
+the netlist of the corner it runs.
+Vector ports become one node a bit, NAME_BIT, most significant bit first, in
+the order of the Verilog ports, followed by vccd and vssd.
 """
 
 import json
 import re
 import sys
+import tomllib
 
 POWER = {"VPWR": "vccd", "VPB": "vccd", "VGND": "vssd", "VNB": "vssd"}
 
-# XSPICE models: gate delays, flip-flop clock to output, and the clock gate.
-# With the receiver these give the clock-to-output delays that the power bench
-# measures on the kit's transistor netlists at tt: 0.11 ns to the comparator
-# clock and 0.36 ns to a DAC switch. Flip-flops and latches add rise_delay and
-# fall_delay to their own delays, and these default to 1 ns.
+# XSPICE models. Flip-flops and latches add rise_delay and fall_delay to their
+# own delays, and these default to 1 ns. A dac_bridge ramps from 0 to 100% in
+# t_rise, so its mid-swing comes half a ramp after the cell ahead of it
+# switched. The receivers cross at mid-swing, where Liberty starts its delays.
 MODELS = """\
-.model logic_receive adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
-.model logic_drive   dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p)
-.model logic_inv     d_inverter (rise_delay=30p fall_delay=30p)
-.model logic_and     d_and      (rise_delay=30p fall_delay=30p)
-.model logic_nand    d_nand     (rise_delay=30p fall_delay=30p)
-.model logic_or      d_or       (rise_delay=30p fall_delay=30p)
-.model logic_nor     d_nor      (rise_delay=30p fall_delay=30p)
-.model logic_xor     d_xor      (rise_delay=30p fall_delay=30p)
-.model logic_xnor    d_xnor     (rise_delay=30p fall_delay=30p)
-.model logic_flop    d_dff      (clk_delay=260p set_delay=260p reset_delay=260p rise_delay=20p fall_delay=20p ic=0)
-.model logic_latch   d_dlatch   (data_delay=100p enable_delay=100p set_delay=100p reset_delay=100p rise_delay=20p
-+                                 fall_delay=20p ic=0)
-.model logic_gate    d_and      (rise_delay=60p fall_delay=60p)
-.model logic_low     d_pulldown
-.model logic_high    d_pullup
+.model logic_receive     adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
+.model logic_drive       dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={drive_rise}p t_fall={drive_fall}p)
+.model logic_drive_clock dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={clock_rise}p t_fall={clock_fall}p)
+.model logic_inv         d_inverter (rise_delay={inv}p fall_delay={inv}p)
+.model logic_and         d_and      (rise_delay={and}p fall_delay={and}p)
+.model logic_nand        d_nand     (rise_delay={nand}p fall_delay={nand}p)
+.model logic_or          d_or       (rise_delay={or}p fall_delay={or}p)
+.model logic_nor         d_nor      (rise_delay={nor}p fall_delay={nor}p)
+.model logic_xor         d_xor      (rise_delay={xor}p fall_delay={xor}p)
+.model logic_xnor        d_xnor     (rise_delay={xnor}p fall_delay={xnor}p)
+.model logic_flop        d_dff      (clk_delay={flop_clock}p set_delay={flop_reset}p reset_delay={flop_reset}p
++                                    rise_delay={edge}p fall_delay={edge}p ic=0)
+.model logic_latch       d_dlatch   (data_delay={latch_data}p enable_delay={latch_enable}p set_delay={latch_reset}p
++                                    reset_delay={latch_reset}p rise_delay={edge}p fall_delay={edge}p ic=0)
+.model logic_gate        d_and      (rise_delay={gate}p fall_delay={gate}p)
+.model logic_low         d_pulldown
+.model logic_high        d_pullup
 """
+
+# 20-80% Liberty slew to the 0-100% ramp of a dac_bridge
+RAMP_PER_SLEW = 1 / 0.6
+SHORTEST = 1.0
+
+
+def models(delays):
+    """The .model cards of one corner from its entry of the delays file.
+
+    Every gate, flip-flop and latch gets the slower of its rise and fall
+    delays on both edges. With unequal edges an XSPICE gate can lose a
+    glitch: a later input change that restores the output is not posted, and
+    the earlier pending edge still lands (a cycle count jumped from 6 to 15).
+    """
+    def ramp(model, edge):
+        return RAMP_PER_SLEW * delays[model][f"{edge}_slew_ps"]
+
+    def slower(model, rise_back=0.0, fall_back=0.0):
+        return max(delays[model]["rise_ps"] - rise_back, delays[model]["fall_ps"] - fall_back, SHORTEST)
+
+    values = {"drive_rise": ramp("latch_data", "rise"), "drive_fall": ramp("latch_data", "fall"),
+              "clock_rise": ramp("clock_gate", "rise"), "clock_fall": ramp("clock_gate", "fall")}
+    for gate in ("inv", "and", "nand", "or", "nor", "xor", "xnor"):
+        values[gate] = slower(gate)
+
+    # flip-flops and latches add SHORTEST on either edge
+    values["flop_clock"] = slower("flop_clock") - SHORTEST
+    values["flop_reset"] = max(delays["flop_reset"]["fall_ps"] - SHORTEST, SHORTEST)
+
+    # the bit latches drive the DAC through the bridge
+    half_rise, half_fall = values["drive_rise"] / 2, values["drive_fall"] / 2
+    values["latch_data"] = max(slower("latch_data", half_rise, half_fall) - SHORTEST, SHORTEST)
+    values["latch_enable"] = max(slower("latch_enable", half_rise, half_fall) - SHORTEST, SHORTEST)
+    values["latch_reset"] = max(delays["latch_reset"]["fall_ps"] - half_fall - SHORTEST, SHORTEST)
+
+    # the comparator clock leaves through its own bridge
+    values["gate"] = slower("clock_gate", values["clock_rise"] / 2, values["clock_fall"] / 2)
+    values["edge"] = SHORTEST
+    return MODELS.format(**{key: f"{value:.1f}" for key, value in values.items()})
+
+
+def load_delays(path, corner):
+    with open(path, "rb") as stream:
+        corners = tomllib.load(stream)
+    if corner not in corners:
+        raise ValueError(f"{path} has no corner {corner}")
+    return corners[corner]
+
 
 GATES = {"$_AND_": "logic_and", "$_NAND_": "logic_nand", "$_OR_": "logic_or", "$_NOR_": "logic_nor",
          "$_XOR_": "logic_xor", "$_XNOR_": "logic_xnor"}
@@ -115,7 +170,7 @@ def to_spice(netlist, top, kit_spice):
 # XSPICE gates
 # ----------------------------------------------------------------------------
 
-def to_xspice(netlist, top):
+def to_xspice(netlist, top, delays, subckt=None):
     module = netlist["modules"][top]
     nodes, ports, directions = port_nodes(module)
     lines, inverted = [], {}
@@ -145,6 +200,9 @@ def to_xspice(netlist, top):
         elif kind in ("$_DFF_PN0_", "$_DFF_NN0_"):
             clock = node(pins["C"]) if kind == "$_DFF_PN0_" else inverse(pins["C"])
             lines.append(f"a{tag} {node(pins['D'])} {clock} d_low {inverse(pins['R'])} {node(pins['Q'])} NULL logic_flop")
+        elif kind == "sky130_fd_sc_hd__dlrtp_1":
+            lines.append(f"a{tag} {node(pins['D'])} {node(pins['GATE'])} d_low {inverse(pins['RESET_B'])} "
+                         f"{node(pins['Q'])} NULL logic_latch")
         elif kind == "sky130_fd_sc_hd__dlclkp_1":
             # the clock gate: a latch open while CLK is low, then AND with CLK
             lines.append(f"a{tag}_latch {node(pins['GATE'])} {inverse(pins['CLK'])} d_low d_low d_{tag}_enable NULL logic_latch")
@@ -156,11 +214,25 @@ def to_xspice(netlist, top):
     outputs = [port for port in ports if directions[port] == "output"]
     if len(inputs) + len(outputs) != len(ports):
         raise ValueError("only input and output ports are supported")
-    head = [f".subckt {top} {' '.join(ports)} vccd vssd",
-            f"areceive [{' '.join(inputs)}] [{' '.join('d_' + port for port in inputs)}] logic_receive",
-            f"adrive [{' '.join('d_' + port for port in outputs)}] [{' '.join(outputs)}] logic_drive",
-            "alow d_low logic_low", "ahigh d_high logic_high"]
-    return "\n".join(head + lines + [MODELS.rstrip("\n"), f".ends {top}"]) + "\n"
+    gated = {nodes[cell["connections"]["GCLK"][0]] for cell in module["cells"].values()
+             if cell["type"] == "sky130_fd_sc_hd__dlclkp_1" and cell["connections"]["GCLK"][0] in nodes}
+    clocks = [port for port in outputs if port in gated]
+    others = [port for port in outputs if port not in gated]
+    head = [f".subckt {subckt or top} {' '.join(ports)} vccd vssd",
+            f"areceive [{' '.join(inputs)}] [{' '.join('d_' + port for port in inputs)}] logic_receive"]
+    if others:
+        head.append(f"adrive [{' '.join('d_' + port for port in others)}] [{' '.join(others)}] logic_drive")
+    if clocks:
+        head.append(f"adrive_clock [{' '.join('d_' + port for port in clocks)}] [{' '.join(clocks)}] logic_drive_clock")
+    head += ["alow d_low logic_low", "ahigh d_high logic_high"]
+    return "\n".join(head + lines + [models(delays).rstrip("\n"), f".ends {subckt or top}"]) + "\n"
+
+
+def to_wrapper(netlist, top):
+    """TOP around one TOP_gates, with the same ports."""
+    _, ports, _ = port_nodes(netlist["modules"][top])
+    pins = " ".join(ports) + " vccd vssd"
+    return f".subckt {top} {pins}\nxgates {pins} {top}_gates\n.ends {top}\n"
 
 
 def label(name):
@@ -168,14 +240,19 @@ def label(name):
 
 
 def main(argv):
+    source = f"{argv[2]}" if len(argv) > 2 else ""
     if len(argv) == 6 and argv[1] == "spice":
         text = to_spice(load(argv[2]), argv[3], argv[4])
-    elif len(argv) == 5 and argv[1] == "xspice":
-        text = to_xspice(load(argv[2]), argv[3])
+    elif len(argv) == 7 and argv[1] == "xspice":
+        text = to_xspice(load(argv[2]), argv[3], load_delays(argv[4], argv[5]), f"{argv[3]}_gates")
+        source = f"{argv[2]} with the {argv[5]} delays of {argv[4]}"
+        argv = argv[:3] + [f"{argv[3]}_gates"] + argv[4:]
+    elif len(argv) == 5 and argv[1] == "wrapper":
+        text = to_wrapper(load(argv[2]), argv[3])
     else:
         sys.exit(__doc__)
     with open(argv[-1], "w") as stream:
-        stream.write(f"* {argv[3]}, written by scripts/logic_netlist.py {argv[1]} from {argv[2]}\n" + text)
+        stream.write(f"* {argv[3]}, written by scripts/logic_netlist.py {argv[1]} from {source}\n" + text)
 
 
 def load(path):

@@ -2,9 +2,11 @@
 # ============================================================================
 # plot_spectrum.py   Output spectrum of a full-bench run as PNG
 # ============================================================================
-"""Usage: plot_spectrum.py RUN_TREE OUT.png
+"""Usage: plot_spectrum.py RUN_TREE OUT.png [VIEW]
 
-RUN_TREE is a signoff run folder; the one interleaved_codes.txt below it is plotted.
+RUN_TREE is a signoff run folder; the one interleaved_codes.txt below it is
+plotted. The tone sits at 31/64 of the rate. VIEW names the netlists in the
+title (default: schematic).
 """
 
 import glob
@@ -22,13 +24,16 @@ from sndr import sndr_db, spectrum_dbfs  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         sys.exit(__doc__)
+    view = argv[2] if len(argv) == 3 else "schematic"
     found = glob.glob(os.path.join(argv[0], "**", "interleaved_codes.txt"), recursive=True)
     if len(found) != 1:
         sys.exit(f"plot_spectrum.py: {len(found)} interleaved_codes.txt files under {argv[0]}, 1 expected")
     codes = np.loadtxt(found[0])
     count = len(codes)
+    if count % 64:
+        sys.exit(f"plot_spectrum.py: {count} samples, a multiple of 64 expected")
     levels = spectrum_dbfs(codes)
     frequencies = np.arange(len(levels)) * 20.0 / count
 
@@ -38,7 +43,8 @@ def main(argv):
     axes.set_ylim(-100, 5)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("dBFS")
-    axes.set_title(f"Almtic output, {count} samples at 20 MS/s, tt schematic: SNDR {sndr_db(codes, 31):.1f} dB",
+    sndr = sndr_db(codes, 31 * count // 64)
+    axes.set_title(f"Almtic output, {count} samples at 20 MS/s, tt {view}: SNDR {sndr:.1f} dB",
                    fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -28,18 +28,18 @@ xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
 xch1 top1p top1n
 + dac1_p_8 dac1_p_7 dac1_p_6 dac1_p_5 dac1_p_4 dac1_p_3 dac1_p_2 dac1_p_1 dac1_p_0
 + dac1_n_8 dac1_n_7 dac1_n_6 dac1_n_5 dac1_n_4 dac1_n_3 dac1_n_2 dac1_n_1 dac1_n_0
-+ comp_clk1 comp1_p comp1_n vref vdda vssa channel
++ comp_clk1 dec1pb dec1nb vref vdda vssa channel
 
 xch2 top2p top2n
 + dac2_p_8 dac2_p_7 dac2_p_6 dac2_p_5 dac2_p_4 dac2_p_3 dac2_p_2 dac2_p_1 dac2_p_0
 + dac2_n_8 dac2_n_7 dac2_n_6 dac2_n_5 dac2_n_4 dac2_n_3 dac2_n_2 dac2_n_1 dac2_n_0
-+ comp_clk2 comp2_p comp2_n vref vdda vssa channel
++ comp_clk2 dec2pb dec2nb vref vdda vssa channel
 
 * ----------------------------------------------------------------------------
 * SAR logic
 * ----------------------------------------------------------------------------
 
-xlogic clk rst_n ck1 ck2 comp1_p comp1_n comp2_p comp2_n comp_clk1 comp_clk2
+xlogic clk rst_n ck1 ck2 dec1pb dec1nb dec2pb dec2nb comp_clk1 comp_clk2
 + dac1_p_8 dac1_p_7 dac1_p_6 dac1_p_5 dac1_p_4 dac1_p_3 dac1_p_2 dac1_p_1 dac1_p_0
 + dac1_n_8 dac1_n_7 dac1_n_6 dac1_n_5 dac1_n_4 dac1_n_3 dac1_n_2 dac1_n_1 dac1_n_0
 + dac2_p_8 dac2_p_7 dac2_p_6 dac2_p_5 dac2_p_4 dac2_p_3 dac2_p_2 dac2_p_1 dac2_p_0

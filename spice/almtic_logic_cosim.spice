@@ -3,7 +3,7 @@
 * ============================================================================
 
 * Same ports as the synthesised netlist, so a deck includes either one.
-.subckt almtic_logic clk rst_n ck1 ck2 comp1_p comp1_n comp2_p comp2_n
+.subckt almtic_logic clk rst_n ck1 ck2 decision1_pb decision1_nb decision2_pb decision2_nb
 + comp_clk1 comp_clk2
 + dac1_p_8 dac1_p_7 dac1_p_6 dac1_p_5 dac1_p_4 dac1_p_3 dac1_p_2 dac1_p_1 dac1_p_0
 + dac1_n_8 dac1_n_7 dac1_n_6 dac1_n_5 dac1_n_4 dac1_n_3 dac1_n_2 dac1_n_1 dac1_n_0
@@ -17,18 +17,19 @@
 * Receivers
 * ----------------------------------------------------------------------------
 
-* The clock receiver and the co-simulation together carry the clock-to-output
-* delay of a DAC switch in the synthesised logic at tt, 0.36 ns (power bench).
-* Every output leaves with that delay, the comparator clock too.
+* The clock receiver and the co-simulation delay every output of a clock edge
+* by 0.36 ns, the comparator clock too. A decision reaches its DAC output
+* through the open bit latch after the two 50 ps delays alone, faster than
+* in the gate netlist, so this view serves logic runs only.
 aclock  [clk] [d_clk] logic_clock
-areceive [rst_n ck1 ck2 comp1_p comp1_n comp2_p comp2_n]
-+        [d_rst_n d_ck1 d_ck2 d_comp1_p d_comp1_n d_comp2_p d_comp2_n] logic_input
+areceive [rst_n ck1 ck2 decision1_pb decision1_nb decision2_pb decision2_nb]
++        [d_rst_n d_ck1 d_ck2 d_decision1_pb d_decision1_nb d_decision2_pb d_decision2_nb] logic_input
 
 * ----------------------------------------------------------------------------
 * RTL
 * ----------------------------------------------------------------------------
 
-alogic [d_clk d_rst_n d_ck1 d_ck2 d_comp1_p d_comp1_n d_comp2_p d_comp2_n]
+alogic [d_clk d_rst_n d_ck1 d_ck2 d_decision1_pb d_decision1_nb d_decision2_pb d_decision2_nb]
 + [d_comp_clk1 d_dac1_p_8 d_dac1_p_7 d_dac1_p_6 d_dac1_p_5 d_dac1_p_4 d_dac1_p_3 d_dac1_p_2 d_dac1_p_1 d_dac1_p_0
 +  d_dac1_n_8 d_dac1_n_7 d_dac1_n_6 d_dac1_n_5 d_dac1_n_4 d_dac1_n_3 d_dac1_n_2 d_dac1_n_1 d_dac1_n_0 d_code1_9
 +  d_code1_8 d_code1_7 d_code1_6 d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_valid1

@@ -5,8 +5,8 @@
 * Left to right: channel 1 p, channel 2 p, channel 2 n, channel 1 n, so each
 * channel's centroid is at the middle of the row.
 .subckt sampler vinp vinn ck1 ck2 vctrl1 vctrl2 top1p top1n top2p top2n vdda vssa
-xs1p vinp top1p ck1 vctrl1 vdda vssa bootsw
-xs2p vinp top2p ck2 vctrl2 vdda vssa bootsw
-xs2n vinn top2n ck2 vctrl2 vdda vssa bootsw
-xs1n vinn top1n ck1 vctrl1 vdda vssa bootsw
+xs1p vinp top1p ck1 vctrl1 vdda vssa vinn bootsw
+xs2p vinp top2p ck2 vctrl2 vdda vssa vinn bootsw
+xs2n vinn top2n ck2 vctrl2 vdda vssa vinp bootsw
+xs1n vinn top1n ck1 vctrl1 vdda vssa vinp bootsw
 .ends sampler

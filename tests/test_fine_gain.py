@@ -103,6 +103,38 @@ def test_missing_third_result_fails():
 
 
 # ----------------------------------------------------------------------------
+# Channel offsets
+# ----------------------------------------------------------------------------
+
+def offset_run(shift1, shift2, gain1=1.0, gain2=1.002, comparator=0.4):
+    """Channels with an input offset of shift LSB, read through offsets()."""
+    level_a, level_b = 0.9168, -0.9168
+    results, values = [], {"level_a_v": level_a, "level_b_v": level_b}
+    sequences = {1: (("w", 0.1), ("a", level_a), ("b", level_b)), 2: (("a", level_a), ("x", 0.2), ("b", level_b))}
+    for channel, gain, shift, start in ((1, gain1, shift1, 0), (2, gain2, shift2, 50)):
+        for index, (level, volts) in enumerate(sequences[channel]):
+            code, residue = convert(volts + shift * LSB, gain, comparator)
+            results.append((start + 100 * index, channel, code))
+            values[f"top{channel}p_{level}"] = 0.3 + residue / 2
+            values[f"top{channel}n_{level}"] = 0.3 - residue / 2
+    return fine_gain.offsets(results, values)
+
+
+def test_offsets_in_output_lsb_in_both_orders():
+    first, second = offset_run(2.5, -1.25)
+    assert first == pytest.approx(2.5, abs=1e-6)
+    assert second == pytest.approx(-1.25 * 1.002, abs=1e-6)
+    first, second = offset_run(-1.25, 2.5, gain1=1.002, gain2=1.0)
+    assert first == pytest.approx(-1.25 * 1.002, abs=1e-6)
+    assert second == pytest.approx(2.5, abs=1e-6)
+
+
+def test_zero_input_offset_reads_zero_whatever_the_comparator():
+    for comparator in (-0.45, 0.45):
+        assert offset_run(0.0, 0.0, comparator=comparator) == pytest.approx((0.0, 0.0), abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 

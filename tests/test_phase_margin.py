@@ -163,3 +163,61 @@ def test_empty_folder_fails(tmp_path):
 def test_missing_file_fails():
     with pytest.raises(phase_margin.MarginError):
         phase_margin.load(os.path.join(CASES, "phase_margin_absent.dat"))
+
+
+# ----------------------------------------------------------------------------
+# Double injection at a high-impedance node
+# ----------------------------------------------------------------------------
+
+def split_loop(gain, first, second, source_ohm, load_farad, frequency=FREQUENCY):
+    """Voltage and current ratios of a loop broken between a driver of output
+    resistance source_ohm and a capacitive load, and the loop gain itself."""
+    forward = two_pole(gain, first, second, frequency)
+    source = source_ohm * np.ones_like(frequency)
+    load = 1 / (2j * np.pi * frequency * load_farad)
+    voltage_ratio = forward + source / load
+    current_ratio = (forward + 1) * load / source
+    return voltage_ratio, current_ratio, forward * load / (source + load)
+
+
+def test_double_injection_gives_the_loaded_loop():
+    voltage_ratio, current_ratio, loop = split_loop(100.0, 1e4, 1e8, 50e3, 40e-15)
+    combined = phase_margin.double_injection(voltage_ratio, current_ratio)
+    assert np.allclose(combined, loop, rtol=1e-9)
+    # the voltage ratio alone is far from the loop near the load pole
+    assert np.max(np.abs(voltage_ratio - loop) / np.abs(loop)) > 1
+
+
+def write_pair(folder, name, voltage_ratio, current_ratio, frequency=FREQUENCY):
+    write(folder / f"fvf_vinj_{name}.dat", frequency, voltage_ratio)
+    write(folder / f"fvf_iinj_{name}.dat", frequency, current_ratio)
+
+
+def test_pair_is_printed_and_counts_for_the_worst(tmp_path):
+    # load pole near the 1 MHz crossover, so this loop has the least margin
+    voltage_ratio, current_ratio, loop = split_loop(100.0, 1e4, 1e8, 50e3, 3.2e-12)
+    expected, _ = phase_margin.worst_crossing(FREQUENCY, loop)
+    assert expected < 60
+    write(tmp_path / "fvf_loop_hold_code0.dat", FREQUENCY, two_pole(1e4, 100.0, 1e7))
+    write_pair(tmp_path, "hold_code0", voltage_ratio, current_ratio)
+    result = run(tmp_path)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["phase_margin_inner_hold_code0_deg"]) == pytest.approx(expected, abs=0.3)
+    assert float(lines["phase_margin_deg"]) == pytest.approx(expected, abs=0.3)
+
+
+def test_injection_without_its_pair_fails(tmp_path):
+    voltage_ratio, _, _ = split_loop(100.0, 1e4, 1e8, 50e3, 40e-15)
+    write(tmp_path / "fvf_loop_hold_code0.dat", FREQUENCY, two_pole(1e4, 100.0, 1e6))
+    write(tmp_path / "fvf_vinj_hold_code0.dat", FREQUENCY, voltage_ratio)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "phase_margin_deg" not in result.stdout
+
+
+def test_pair_on_different_frequencies_fails(tmp_path):
+    voltage_ratio, current_ratio, _ = split_loop(100.0, 1e4, 1e8, 50e3, 40e-15)
+    write(tmp_path / "fvf_vinj_hold_code0.dat", FREQUENCY, voltage_ratio)
+    write(tmp_path / "fvf_iinj_hold_code0.dat", FREQUENCY * 1.01, current_ratio)
+    assert run(tmp_path).returncode != 0

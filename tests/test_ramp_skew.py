@@ -83,6 +83,31 @@ def test_pedestal_cancels(tmp_path):
     assert values["step_max_ps"] == pytest.approx(3, abs=0.001)
 
 
+def test_bench_subset_with_sloped_pedestal(tmp_path):
+    # the bench runs five calibration offsets and falling ramps at the ends
+    # only; a pedestal linear in the code must still cancel
+    def subset(lines):
+        out = []
+        for line in lines:
+            fields = line.split()
+            if fields[0] == "cal" and fields[2] in ("-50", "50"):
+                continue
+            if fields[0] == "ch2":
+                c, direction = int(fields[1]), float(fields[2])
+                if direction < 0 and c not in (0, 63):
+                    continue
+                fields[3] = f"{float(fields[3]) + 0.002 + 0.0001*c:.9g}"
+            out.append(" ".join(fields))
+        return out
+    path = rewrite(tmp_path, subset)
+    assert sum(line.startswith("cal 1 ") for line in path.read_text().splitlines()) == 5
+    code, values = run(path)
+    assert code == 0
+    assert values["shift_low_ps"] == pytest.approx(-96, abs=0.01)
+    assert values["step_max_ps"] == pytest.approx(3, abs=0.001)
+    assert values["step_min_ps"] == pytest.approx(3, abs=0.001)
+
+
 def test_reversed_curve_is_not_monotonic(tmp_path):
     # a higher code sampling earlier gives negative steps
     def reverse(lines):

@@ -14,6 +14,7 @@ C {devices/ipin.sym} -420 -400 0 0 {name=p3 lab=ck}
 C {devices/ipin.sym} -420 -370 0 0 {name=p4 lab=vctrl}
 C {devices/iopin.sym} -420 -340 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -420 -310 0 0 {name=p6 lab=vssa}
+C {devices/iopin.sym} -420 -280 0 0 {name=p7 lab=vinx}
 T {local clock buffer} -20 -440 0 0 0.3 0.3 {}
 T {ckd high tracks, ckb2 enables the gate discharge} -20 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MI1P L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -209,7 +210,7 @@ C {devices/lab_pin.sym} 220 850 0 0 {name=l22g lab=ckb2}
 C {devices/lab_pin.sym} 260 880 0 1 {name=l22s lab=x2}
 C {devices/lab_pin.sym} 260 850 0 1 {name=l22b lab=vssa}
 T {enable, low drop} 200 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 850 0 0 {name=MCS L=1 W=18 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 480 850 0 0 {name=MCS L=1 W=22 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -217,7 +218,8 @@ C {devices/lab_pin.sym} 500 820 0 1 {name=l23d lab=x2}
 C {devices/lab_pin.sym} 460 850 0 0 {name=l23g lab=vb}
 C {devices/lab_pin.sym} 500 880 0 1 {name=l23s lab=vssa}
 C {devices/lab_pin.sym} 500 850 0 1 {name=l23b lab=vssa}
-T {18 x reference: 2 V/ns at the threshold} 440 910 0 0 0.2 0.2 {}
+T {22 x reference, set on the extracted sampler: 1.9 ps
+mean step at ff_hot -40 C, 3.8 ps largest at ss_cold 85 C} 440 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 850 0 0 {name=MREF L=1 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -236,16 +238,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 850 0 0 {name=CVB model=cap_mim_m3_1 W=2 
 C {devices/lab_pin.sym} 1080 820 0 0 {name=l26a lab=vb}
 C {devices/lab_pin.sym} 1080 880 0 0 {name=l26b lab=vssa}
 T {holds vb when MSW closes} 1100 810 0 0 0.2 0.2 {}
-T {wire loads, estimated until drawn} 1300 120 0 0 0.3 0.3 {}
-T {gate bus over the switch fingers} 1300 160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 250 0 0 {name=Cwire_g value=5f m=1}
-C {devices/lab_pin.sym} 1300 220 0 0 {name=lwg lab=g}
-C {devices/lab_pin.sym} 1300 280 0 0 {name=lwg2 lab=vssa}
-T {boost plate strap} 1500 160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 250 0 0 {name=Cwire_ct value=8f m=1}
-C {devices/lab_pin.sym} 1500 220 0 0 {name=lwc lab=ct}
-C {devices/lab_pin.sym} 1500 280 0 0 {name=lwc2 lab=vssa}
-T {output to the DAC top plate} 1700 160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 250 0 0 {name=Cwire_vout value=10f m=1}
-C {devices/lab_pin.sym} 1700 220 0 0 {name=lwo lab=vout}
-C {devices/lab_pin.sym} 1700 280 0 0 {name=lwo2 lab=vssa}
+T {hold feedthrough compensation} 1300 420 0 0 0.3 0.3 {}
+T {MS couples vin to vout by about 15 fF in hold, 1.1% of the top plate,
+while the input moves through the conversion. MD, a copy of MS held off,
+couples the other input by as much, so the sum is common mode.} 1300 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 600 0 0 {name=MD L=0.15 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1400 570 0 1 {name=lmdd lab=vout}
+C {devices/lab_pin.sym} 1360 600 0 0 {name=lmdg lab=vssa}
+C {devices/lab_pin.sym} 1400 630 0 1 {name=lmds lab=vinx}
+C {devices/lab_pin.sym} 1400 600 0 1 {name=lmdb lab=vssa}

@@ -11,6 +11,8 @@ C {devices/ipin.sym} -720 -430 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -720 -400 0 0 {name=p3 lab=clk}
 C {devices/opin.sym} -720 -370 0 0 {name=p4 lab=outp}
 C {devices/opin.sym} -720 -340 0 0 {name=p5 lab=outn}
+C {devices/opin.sym} -720 -250 0 0 {name=p8 lab=decpb}
+C {devices/opin.sym} -720 -220 0 0 {name=p9 lab=decnb}
 C {devices/iopin.sym} -720 -310 0 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} -720 -280 0 0 {name=p7 lab=vssa}
 T {local clock buffer} -480 -400 0 0 0.3 0.3 {}
@@ -130,7 +132,7 @@ C {devices/lab_pin.sym} 620 320 0 1 {name=lrxbd lab=xb}
 C {devices/lab_pin.sym} 580 350 0 0 {name=lrxbg lab=clkb}
 C {devices/lab_pin.sym} 620 380 0 1 {name=lrxbs lab=vssa}
 C {devices/lab_pin.sym} 620 350 0 1 {name=lrxbb lab=vssa}
-T {buffers give oa and ob the same load in either latch state} 860 -560 0 0 0.3 0.3 {}
+T {buffers give oa and ob the same load in either latch state; decpb and decnb, high in reset, go to the bit latches} 860 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -450 0 0 {name=MIPA L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,13 +140,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {strong PMOS trips above the losing side's bump} 1000 -500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -480 0 1 {name=lipas lab=vdda}
 C {devices/lab_pin.sym} 880 -450 0 0 {name=lipag lab=oa}
-C {devices/lab_pin.sym} 920 -420 0 1 {name=lipad lab=oan}
+C {devices/lab_pin.sym} 920 -420 0 1 {name=lipad lab=decnb}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=lipab lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -330 0 0 {name=MINA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -360 0 1 {name=linad lab=oan}
+C {devices/lab_pin.sym} 920 -360 0 1 {name=linad lab=decnb}
 C {devices/lab_pin.sym} 880 -330 0 0 {name=linag lab=oa}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=linas lab=vssa}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=linab lab=vssa}
@@ -154,25 +156,25 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 -480 0 1 {name=lipbs lab=vdda}
 C {devices/lab_pin.sym} 1380 -450 0 0 {name=lipbg lab=ob}
-C {devices/lab_pin.sym} 1420 -420 0 1 {name=lipbd lab=obn}
+C {devices/lab_pin.sym} 1420 -420 0 1 {name=lipbd lab=decpb}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=lipbb lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -330 0 0 {name=MINB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 -360 0 1 {name=linbd lab=obn}
+C {devices/lab_pin.sym} 1420 -360 0 1 {name=linbd lab=decpb}
 C {devices/lab_pin.sym} 1380 -330 0 0 {name=linbg lab=ob}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=linbs lab=vssa}
 C {devices/lab_pin.sym} 1420 -330 0 1 {name=linbb lab=vssa}
 T {NAND SR latch, holds through reset} 860 -240 0 0 0.3 0.3 {}
-T {oan and obn both high hold, obn low sets outp} 860 -210 0 0 0.2 0.2 {}
+T {decnb and decpb both high hold, decpb low sets outp} 860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -130 0 0 {name=MPA1 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {10 fF of logic in about 0.1 ns} 1000 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -160 0 1 {name=lpa1s lab=vdda}
-C {devices/lab_pin.sym} 880 -130 0 0 {name=lpa1g lab=obn}
+C {devices/lab_pin.sym} 880 -130 0 0 {name=lpa1g lab=decpb}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=lpa1d lab=outp}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=lpa1b lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -130 0 0 {name=MPA2 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -189,7 +191,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {series pair, twice the width} 760 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=lna1d lab=outp}
-C {devices/lab_pin.sym} 880 0 0 0 {name=lna1g lab=obn}
+C {devices/lab_pin.sym} 880 0 0 0 {name=lna1g lab=decpb}
 C {devices/lab_pin.sym} 920 30 0 1 {name=lna1s lab=na}
 C {devices/lab_pin.sym} 920 0 0 1 {name=lna1b lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MNA2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -206,7 +208,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {mirror of the outp gate} 1500 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -160 0 1 {name=lpb1s lab=vdda}
-C {devices/lab_pin.sym} 1380 -130 0 0 {name=lpb1g lab=oan}
+C {devices/lab_pin.sym} 1380 -130 0 0 {name=lpb1g lab=decnb}
 C {devices/lab_pin.sym} 1420 -100 0 1 {name=lpb1d lab=outn}
 C {devices/lab_pin.sym} 1420 -130 0 1 {name=lpb1b lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -130 0 0 {name=MPB2 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -222,7 +224,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=lnb1d lab=outn}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=lnb1g lab=oan}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=lnb1g lab=decnb}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=lnb1s lab=nb}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=lnb1b lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=MNB2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -267,3 +269,10 @@ C {devices/lab_pin.sym} 2000 30 0 0 {name=lwop2 lab=vssa}
 C {devices/capa.sym} 2100 0 0 0 {name=Cwire_outn value=2f m=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=lwon lab=outn}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=lwon2 lab=vssa}
+T {route to the logic and its decision gate} 1900 60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 120 0 0 {name=Cwire_decpb value=5f m=1}
+C {devices/lab_pin.sym} 1900 90 0 0 {name=lwdp lab=decpb}
+C {devices/lab_pin.sym} 1900 150 0 0 {name=lwdp2 lab=vssa}
+C {devices/capa.sym} 2000 120 0 0 {name=Cwire_decnb value=5f m=1}
+C {devices/lab_pin.sym} 2000 90 0 0 {name=lwdn lab=decnb}
+C {devices/lab_pin.sym} 2000 150 0 0 {name=lwdn2 lab=vssa}

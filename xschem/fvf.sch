@@ -190,7 +190,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 230 0 1 {name=lm2d lab=vout}
-C {devices/lab_pin.sym} 280 200 0 0 {name=lm2g lab=x}
+C {devices/lab_pin.sym} 280 200 0 0 {name=lm2g lab=xg}
 C {devices/lab_pin.sym} 320 170 0 1 {name=lm2s lab=vdda}
 C {devices/lab_pin.sym} 320 200 0 1 {name=lm2b lab=vdda}
 T {W/L 40: vdsat near 0.12 V, under the 0.29 V
@@ -232,3 +232,9 @@ C {devices/lab_pin.sym} 1400 250 0 0 {name=lwx2 lab=vssa}
 C {devices/capa.sym} 1550 220 0 0 {name=Cwire_g1 value=3f m=1}
 C {devices/lab_pin.sym} 1550 190 0 0 {name=lwg1 lab=g1}
 C {devices/lab_pin.sym} 1550 250 0 0 {name=lwg2 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RG W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 70 0 0 {name=lrg1 lab=x}
+C {devices/lab_pin.sym} 1000 130 0 0 {name=lrg2 lab=xg}
+C {devices/lab_pin.sym} 980 100 0 0 {name=lrg3 lab=vssa}
+T {2 kOhm in the follower loop, for the same floating-source
+break as RS. With the 40 fF gate of M2 its pole is near 2 GHz.} 1040 90 0 0 0.2 0.2 {}

@@ -10,10 +10,11 @@ vclk clk   0 pulse(0 1.8 0.1n 100p 100p 3.025n 6.25n)
 vck1 ck1   0 pulse(0 1.8 4.8n 100p 100p 24.9n 100n)
 vck2 ck2   0 pulse(0 1.8 54.8n 100p 100p 24.9n 100n)
 vrst rst_n 0 pwl(0 0 10n 0 10.1n 1.8)
-vc1p c1p   0 1.8
-vc1n c1n   0 0
-vc2p c2p   0 0
-vc2n c2n   0 1.8
+* decisions are active low: channel 1 always p, channel 2 always n
+vc1p c1p   0 0
+vc1n c1n   0 1.8
+vc2p c2p   0 1.8
+vc2n c2n   0 0
 vccd vccd  0 1.8
 
 xlogic clk rst_n ck1 ck2 c1p c1n c2p c2n cc1 cc2
@@ -26,10 +27,10 @@ xlogic clk rst_n ck1 ck2 c1p c1n c2p c2n cc1 cc2
 .control
 run
 meas tran clk_to_comp_clk trig v(clk) val=0.9 rise=7 targ v(cc1) val=0.9 rise=1
-eprvcd xlogic.d_valid1 xlogic.d_valid2
-+ xlogic.d_code1_9 xlogic.d_code1_8 xlogic.d_code1_7 xlogic.d_code1_6 xlogic.d_code1_5
-+ xlogic.d_code1_4 xlogic.d_code1_3 xlogic.d_code1_2 xlogic.d_code1_1 xlogic.d_code1_0
-+ xlogic.d_code2_9 xlogic.d_code2_8 xlogic.d_code2_7 xlogic.d_code2_6 xlogic.d_code2_5
-+ xlogic.d_code2_4 xlogic.d_code2_3 xlogic.d_code2_2 xlogic.d_code2_1 xlogic.d_code2_0 > codes.vcd
+eprvcd xlogic.INNERd_valid1 xlogic.INNERd_valid2
++ xlogic.INNERd_code1_9 xlogic.INNERd_code1_8 xlogic.INNERd_code1_7 xlogic.INNERd_code1_6 xlogic.INNERd_code1_5
++ xlogic.INNERd_code1_4 xlogic.INNERd_code1_3 xlogic.INNERd_code1_2 xlogic.INNERd_code1_1 xlogic.INNERd_code1_0
++ xlogic.INNERd_code2_9 xlogic.INNERd_code2_8 xlogic.INNERd_code2_7 xlogic.INNERd_code2_6 xlogic.INNERd_code2_5
++ xlogic.INNERd_code2_4 xlogic.INNERd_code2_3 xlogic.INNERd_code2_2 xlogic.INNERd_code2_1 xlogic.INNERd_code2_0 > codes.vcd
 .endc
 .end

@@ -9,13 +9,18 @@ module tb_sar_ctrl;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       cks = 1'b1;
-    logic       comp_p, comp_n, comp_clk, valid;
+    logic       decision_pb = 1'b1, decision_nb = 1'b1;
+    logic       comp_clk, valid;
     logic [8:0] dac_p, dac_n;
     logic [9:0] code;
 
     real        input_lsb;
     real        top_p, top_n;
+    real        decision_ns, reset_ns;
     integer     expected, failures = 0, checked = 0, unknowns = 0;
+    integer     switch_errors = 0, stale_errors = 0;
+    integer     rises_p [9], rises_n [9], falls_p [9], falls_n [9];
+    integer     seed = 7;
 
     sar_ctrl dut (.*);
 
@@ -36,7 +41,7 @@ module tb_sar_ctrl;
     end
 
     // ------------------------------------------------------------------------
-    // Ideal top plates and comparator, in LSB
+    // Ideal top plates, in LSB
     // ------------------------------------------------------------------------
 
     function automatic real weight_sum(input logic [8:0] switched);
@@ -51,11 +56,70 @@ module tb_sar_ctrl;
         top_n = -input_lsb / 2.0 - weight_sum(dac_n);
     end
 
+    // ------------------------------------------------------------------------
+    // Comparator decision outputs
+    // ------------------------------------------------------------------------
+
+    // Both outputs high in reset, one falls on the decision. Each comparison
+    // draws its decision delay (0.1 to 2.9 ns after the comparator clock
+    // rises) and its reset delay (10 ps to 0.5 ns after it falls). One
+    // comparison in eight gets the earliest reset, 10 ps.
+    function automatic integer draw();
+        return {$random(seed)} % 1000;
+    endfunction
+
     always @(posedge comp_clk) begin
-        #1.0;
-        comp_p = top_p > top_n;
-        comp_n = !comp_p;
+        decision_ns = 0.1 + 2.8 * draw() / 1000.0;
+        reset_ns = (draw() % 8 == 0) ? 0.01 : 0.01 + 0.49 * draw() / 1000.0;
+        // the plates have settled since the last decision
+        if (top_p > top_n)
+            decision_pb <= #(decision_ns) 1'b0;
+        else
+            decision_nb <= #(decision_ns) 1'b0;
     end
+
+    always @(negedge comp_clk) begin
+        decision_pb <= #(reset_ns) 1'b1;
+        decision_nb <= #(reset_ns) 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // DAC switching
+    // ------------------------------------------------------------------------
+
+    // A bit may move only while the comparator clock is high, the decision
+    // passing straight through its latch, or in the clear of cycle 12.
+    for (genvar k = 0; k < 9; k++) begin : watch
+        always @(posedge dac_p[k]) begin
+            rises_p[k]++;
+            if (!comp_clk) stale_errors++;
+        end
+        always @(posedge dac_n[k]) begin
+            rises_n[k]++;
+            if (!comp_clk) stale_errors++;
+        end
+        always @(negedge dac_p[k]) falls_p[k]++;
+        always @(negedge dac_n[k]) falls_n[k]++;
+    end
+
+    task automatic clear_counts();
+        for (int k = 0; k < 9; k++) begin
+            rises_p[k] = 0;
+            rises_n[k] = 0;
+            falls_p[k] = 0;
+            falls_n[k] = 0;
+        end
+    endtask
+
+    // exactly one side of every weight switched once, and none returned early
+    task automatic check_switching();
+        for (int k = 0; k < 9; k++)
+            if (rises_p[k] + rises_n[k] != 1 || falls_p[k] + falls_n[k] != 0) begin
+                switch_errors++;
+                $display("weight %0d: %0d/%0d rises, %0d/%0d falls", k, rises_p[k], rises_n[k],
+                         falls_p[k], falls_n[k]);
+            end
+    endtask
 
     // ------------------------------------------------------------------------
     // Stimulus and checks
@@ -69,28 +133,35 @@ module tb_sar_ctrl;
 
     initial begin
         rst_n = 1'b0;
-        comp_p = 1'b0;
-        comp_n = 1'b1;
         input_lsb = 0.3;
+        clear_counts();
         #1 check_known();
         #19 check_known();
         rst_n = 1'b1;
 
-        for (int step = 0; step < 40; step++) begin
-            input_lsb = -511.4 + step * 25.5;
+        // every code once, from the middle of its step; the first conversion
+        // started before the input was set
+        @(posedge valid);
+        @(negedge clk) #0.5 clear_counts();
+        for (int step = 0; step < 1024; step++) begin
+            input_lsb = step - 512 + 0.5;
             @(posedge valid);
             #0.1;
-            // first conversion started before the input was set
-            if (step > 0) begin
-                expected = $floor(input_lsb) + 512;
-                if (expected > 1023) expected = 1023;
-                checked++;
-                if (code !== expected[9:0]) begin
-                    failures++;
-                    $display("input %8.2f LSB: code %4d, expected %4d", input_lsb, code, expected);
-                end
+            expected = step;
+            checked++;
+            if (code !== expected[9:0]) begin
+                failures++;
+                $display("input %8.2f LSB: code %4d, expected %4d", input_lsb, code, expected);
             end
+            check_switching();
+            @(negedge clk) #0.5;
+            if (dac_p !== 9'd0 || dac_n !== 9'd0) begin
+                failures++;
+                $display("input %8.2f LSB: plates not back on vref after cycle 12", input_lsb);
+            end
+            clear_counts();
         end
+
         // reset again in the middle of a conversion
         @(posedge valid);
         #40 rst_n = 1'b0;
@@ -98,7 +169,10 @@ module tb_sar_ctrl;
         if (code !== 10'd0 || dac_p !== 9'd0 || dac_n !== 9'd0 || valid !== 1'b0)
             failures++;
         #10 check_known();
+        failures += switch_errors + stale_errors;
         $display("checked = %0d", checked);
+        $display("switch_errors = %0d", switch_errors);
+        $display("stale_errors = %0d", stale_errors);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", unknowns);
         $finish;

@@ -1,0 +1,77 @@
+* ============================================================================
+* converter.spice   Converter fixture shared by full, gain and power
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+
+vdda_src vdda_s 0      {vdd}
+rdda     vdda_s vdda   1
+vccd_src vccd_s 0      {vdd}
+rccd     vccd_s vccd   1
+rssa     vssa   0      1
+rssd     vssd   0      1
+vref_src vref_s 0      {vref}
+rref     vref_s vref   10
+
+* ----------------------------------------------------------------------------
+* Clocks, 50 Ohm and 100 ps edges
+* ----------------------------------------------------------------------------
+
+* clk rises at 0.15 ns + n 6.25 ns; ck1 falls 4.7 ns after the rise at 25.15 ns
+vclk_src clk_s  0      pulse(0 {vdd} 0.1n 100p 100p 3.025n 6.25n)
+rclk     clk_s  clk    50
+vck1_src ck1_s  0      pulse(0 {vdd} 4.8n 100p 100p 24.9n 100n)
+rck1     ck1_s  ck1    50
+vck2_src ck2_s  0      pulse(0 {vdd} 54.8n 100p 100p 24.9n 100n)
+rck2     ck2_s  ck2    50
+vrst_src rst_s  0      pwl(0 0 10n 0 10.1n {vdd})
+rrst     rst_s  rst_n  50
+
+* ----------------------------------------------------------------------------
+* Trim code 32, mid-code
+* ----------------------------------------------------------------------------
+
+vtrim0   trim0  0      0
+vtrim1   trim1  0      0
+vtrim2   trim2  0      0
+vtrim3   trim3  0      0
+vtrim4   trim4  0      0
+vtrim5   trim5  0      {vdd}
+
+* ----------------------------------------------------------------------------
+* Converter
+* ----------------------------------------------------------------------------
+
+xdut vinp vinn clk ck1 ck2 rst_n trim0 trim1 trim2 trim3 trim4 trim5
++ code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
++ code2_9 code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
++ valid1 valid2 vref vdda vssa vccd vssd almtic
+
+* ----------------------------------------------------------------------------
+* Output pin loads, 20 fF each
+* ----------------------------------------------------------------------------
+
+ccode1_9 code1_9 0 20f
+ccode1_8 code1_8 0 20f
+ccode1_7 code1_7 0 20f
+ccode1_6 code1_6 0 20f
+ccode1_5 code1_5 0 20f
+ccode1_4 code1_4 0 20f
+ccode1_3 code1_3 0 20f
+ccode1_2 code1_2 0 20f
+ccode1_1 code1_1 0 20f
+ccode1_0 code1_0 0 20f
+ccode2_9 code2_9 0 20f
+ccode2_8 code2_8 0 20f
+ccode2_7 code2_7 0 20f
+ccode2_6 code2_6 0 20f
+ccode2_5 code2_5 0 20f
+ccode2_4 code2_4 0 20f
+ccode2_3 code2_3 0 20f
+ccode2_2 code2_2 0 20f
+ccode2_1 code2_1 0 20f
+ccode2_0 code2_0 0 20f
+cvalid1  valid1  0 20f
+cvalid2  valid2  0 20f
