@@ -33,7 +33,7 @@ all: full
 
 full: setup netlists layout rtl synth gates
 	signoff sim signoff/almtic.toml full --corner tt | tee $(BUILD)/full_tt.log
-	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/signoff/almtic.sim.full doc/plots/spectrum_tt.png
+	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/signoff/almtic.sim.full doc/plots/spectrum_tt.png extracted
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -150,7 +150,7 @@ SHORT     := comp fvf startup trimdc noise_sampler noise_comp gain full
 
 full256: setup netlists layout rtl synth gates
 	signoff sim signoff/extra/long.toml full256 --corner tt --at samples=256 | tee $(BUILD)/full256_tt.log
-	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/signoff/long.sim.full256 doc/plots/spectrum_256.png
+	$(PYTHON) scripts/plot_spectrum.py $(BUILD)/signoff/long.sim.full256 doc/plots/spectrum_256.png extracted
 
 mismatch: setup netlists layout rtl synth gates
 	signoff sim signoff/almtic.toml comp --corner tt --samples 30 --at vcm=0.03,0.3,0.6 | tee $(BUILD)/mismatch_comp.log

@@ -123,14 +123,16 @@ was checked against the design as built, and the table gives the outcome.
        gate and flip-flop delay at ss_cold the DAC has 1.5 ns to settle, and
        the RTL co-simulation has no gate delay at all.
      - high
-     - The gate netlist that runs in the converter benches carries the
-       clock-to-output delays of the synthesised logic at tt, measured by
-       the power bench on the kit's transistor netlists (0.11 ns to the
-       comparator clock, 0.36 ns to a DAC switch). The comparator and DAC
-       paths are to be constrained in the flow, with the routed delays of
-       each corner fed to the converter benches.
-     - power bench (clk_to_comp_clk_s, clk_to_dac_s), full bench. The
-       flow constraints and per-corner delays come with the OpenROAD flow
+     - The gate netlist of the converter benches carries the Liberty delays
+       of each corner (flow/logic_delays.toml, from the kit's tt, ss at
+       1.60 V and ff at 1.95 V files), and the decisions reach the DAC
+       through latches (finding 14). The power bench measures the
+       transistor delays at tt (0.11 ns to the comparator clock, 0.58 ns
+       from a decision to its DAC switch). The comparator and DAC paths are
+       to be constrained in the flow, with its routed delays in place of the
+       Liberty ones.
+     - full bench at each corner, power bench (clk_to_comp_clk_s,
+       decision_to_dac_s). The flow constraints come with the OpenROAD flow
        (not built yet).
    * - 11
      - A search block that starts on a channel 2 result pairs the lags as T
@@ -210,6 +212,7 @@ the following table.
        fault as the wall time on two cores. The model bench is held to 6
        CPU-minutes a corner and the trim sweep to 3.5 CPU-minutes a point.
      - The CPU time of each bench and of the whole run, recorded at every
-       landing. The faults of this release (tapmux selects on the short DC
-       bench of the trim DAC, a missing via on LVS of the sampler) take
-       FAULTCPU.
+       landing. The two faults of this release, exchanged tap-mux selects
+       (the trim DAC's DC bench, 11 s in the sign-off run) and a missing via
+       in the sampler (its LVS, 6 s), are short. The whole CI run took 158
+       CPU-minutes.

@@ -228,9 +228,9 @@ amplifier sets the DC of x, so the follower loop is read with g1 held by 1 F
 in those AC runs alone. The first, wrong readings of 42 to 44 degrees at tt
 led to two trials that were reverted: an 11 to 16.5 pF decoupling capacitor,
 which lowered the margin, and a 0.21 to 0.4 pF CX, which raised it but left
-1.1 mV of recharge error at the sampling instant. The follower loop now
-reads 61 to 70 degrees at tt, ss_cold and ff_hot with the capacitors as
-before (fvf bench, schematic).
+1.1 mV of recharge error at the sampling instant. With the capacitors as
+before, the follower loop reads 60.7 to 68.4 degrees at tt, ss_cold and
+ff_hot (sign-off run, fvf bench, extracted sampler as load).
 
 6 Bootstrapped switch and trim bench
 ====================================
@@ -384,8 +384,8 @@ of 2.05 ns. In the whole converter, with the bit latches of 1.5, the step
 slopes fell to 0.9 to 1.2 LSB/V, but 32 to 65 decisions of the 64-sample
 record went against inputs of up to 2.9 LSB, and the SNDR fell to 51.5 dB at
 tt, 53.0 dB at ss_cold and 51.6 dB at ff_hot. The change was withdrawn. The
-item stays open: the SNDR at tt is 56.7 dB against its 55 dB limit, and the
-58 dB aim on the extracted sampler is not reached.
+item stays open: the SNDR at tt is 56.9 dB on the extracted sampler (sign-off
+run) against its 55 dB limit, and the 58 dB aim is not reached.
 
 Other sources were measured and are small. The sampling network alone, read
 10 ns after each edge at 9.69 MHz through 50 Ohm, gives 76.1 dB with its third

@@ -167,6 +167,7 @@ def figures(path):
         ("step_min_ps", steps.min()),
         ("vgs_max_v", max(max(row[1:]) for row in vgs)),
         ("mean_step_ps", (shift[-1] - shift[0])/(CODES - 1)),
+        ("shift_code32_ps", shift[CODES // 2]),
     ]
     for name, share in (("rc_share_code0", share0), ("rc_share_code63", share63)):
         if share is None:

@@ -67,6 +67,20 @@ def test_linear_curve():
     assert values["rc_share_code63"] == pytest.approx(0.0821, abs=0.001)
 
 
+@pytest.mark.parametrize("picoseconds", [5.0, -2.5])
+def test_code_32_shift_against_channel_1(tmp_path, picoseconds):
+    code, values = run(LINEAR)
+    assert values["shift_code32_ps"] == pytest.approx(0, abs=0.01)
+    # only code 32 moves, and in the direction of the later sample
+    path = rewrite(tmp_path, lambda lines: move_code(lines, 32, picoseconds))
+    code, values = run(path)
+    assert code == 0
+    assert values["shift_code32_ps"] == pytest.approx(picoseconds, abs=0.01)
+    path = rewrite(tmp_path, lambda lines: move_code(lines, 31, picoseconds))
+    code, values = run(path)
+    assert values["shift_code32_ps"] == pytest.approx(0, abs=0.01)
+
+
 def test_pedestal_cancels(tmp_path):
     # a common offset on channel 2 in both ramps is pedestal, not skew
     def shift_all(lines):
