@@ -104,6 +104,13 @@ These runs are too long for CI and were made once from this release with
 the make targets named. Each figure is from the extracted sampler unless
 stated.
 
+A 256-sample record of the full bench at tt (`make full256`, tone in bin
+124 at 9.69 MHz, noise added as in CI) gives 57.54 dB SNDR. Its largest spur
+is -65.3 dBc (bin 44), the third harmonic -68.1 dBc and the interleaving image
+-78.2 dBc. The spectrum is shown below.
+
+![256-sample spectrum at tt](doc/plots/spectrum_256.png)
+
 The comparator offset over 30 seeds at tt (`make mismatch`, bench comp,
 schematic mismatch) is given in the following table.
 
