@@ -185,10 +185,11 @@ each is open:
 
 ### 2.4 Run time
 
-The sign-off CI run of this release (`.ci/run` in a clean clone, 8 cores)
-took 158 CPU-minutes (user and system) and 41.5 minutes of wall time, while
-other runs shared the machine. Each bench's CPU time at tt is given in the
-following table, measured on single runs.
+The CI run of this release (`.ci/run` in a clean clone, 8 cores, an idle
+machine) took 138 CPU-minutes (user and system) and 23.7 minutes of wall
+time. An earlier run of the same design, with other runs sharing the machine,
+took 158 CPU-minutes and 41.5 minutes. Each bench's CPU time at tt is given in
+the following table, measured on single runs.
 
 | Bench | CPU time at tt | Runs in the sign-off |
 |---|---|---|
@@ -201,8 +202,8 @@ following table, measured on single runs.
 | startup, trimdc, logic | under 0.4 min each | 3 corners, logic once |
 | sampler configuration (DRC, LVS, extraction, sampler bench, fault) | 1.5 min | once |
 
-On two cores the run should take about 82 minutes: 4 for the build, half of
-the 150 CPU-minutes of benches, and the longest fault, which reruns the trim
+On two cores the run should take about 72 minutes: 4 for the build, half of
+the 134 CPU-minutes of benches, and the longest fault, which reruns the trim
 DAC's DC bench at three corners in under a minute.
 
 ## 3 Commands
