@@ -156,10 +156,13 @@ mismatch: setup netlists layout rtl synth gates
 	signoff sim signoff/almtic.toml comp --corner tt --samples 30 --at vcm=0.03,0.3,0.6 | tee $(BUILD)/mismatch_comp.log
 	signoff sim signoff/almtic.toml gain --corner tt --samples 30 | tee $(BUILD)/mismatch_gain.log
 
+empty :=
+comma := ,
 crossed: setup netlists layout rtl synth gates $(CROSSINGS:%=$(BUILD)/xspice/%/almtic_logic_gates.spice)
-	@for corner in $(CROSSINGS); do for bench in $(SHORT); do \
-	    signoff sim signoff/extra/crossed.toml $$bench --corner $$corner --samples 0 \
-	        | tee $(BUILD)/crossed_$${bench}_$$corner.log; done; done
+	@for bench in $(SHORT); do \
+	    signoff sim signoff/extra/crossed.toml $$bench --samples 0 -j 2 \
+	        --corner $(subst $(empty) $(empty),$(comma),$(CROSSINGS)) \
+	        --out $(BUILD)/signoff/crossed_$$bench | tee $(BUILD)/crossed_$$bench.log; done
 
 clean:
 	rm -rf $(BUILD)

@@ -218,8 +218,8 @@ C {devices/lab_pin.sym} 500 820 0 1 {name=l23d lab=x2}
 C {devices/lab_pin.sym} 460 850 0 0 {name=l23g lab=vb}
 C {devices/lab_pin.sym} 500 880 0 1 {name=l23s lab=vssa}
 C {devices/lab_pin.sym} 500 850 0 1 {name=l23b lab=vssa}
-T {22 x reference, set on the extracted sampler: 1.9 ps
-mean step at ff_hot -40 C, 3.8 ps largest at ss_cold 85 C} 440 910 0 0 0.2 0.2 {}
+T {22 x reference, set on the extracted sampler: 2.1 ps
+mean step at ff_hot -40 C, 3.7 ps largest at 85 C} 440 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 850 0 0 {name=MREF L=1 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
