@@ -22,8 +22,8 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists rtl synth gates full test unit logic signoff pending clean
-.PHONY: full256 mismatch crossed layout
+.PHONY: all setup netlists rtl synth gates routed full test unit logic signoff pending clean
+.PHONY: full256 mismatch crossed layout skew32 plots
 
 # ----------------------------------------------------------------------------
 # Main job: the whole converter at typical
@@ -112,15 +112,24 @@ $(BUILD)/xspice/%/almtic_logic_gates.spice: $(BUILD)/xspice/almtic_logic.json sc
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/logic_netlist.py xspice $< almtic_logic flow/logic_delays.toml $* $@
 
-# generated from the kit's Liberty corners and committed
-flow/logic_delays.toml: scripts/logic_delays.py
-	$(PYTHON) scripts/logic_delays.py $(CELLS)/lib $@
+# generated from the kit's Liberty corners and the routed design, and committed
+flow/logic_delays.toml: scripts/logic_delays.py flow/routed_delays.toml
+	$(PYTHON) scripts/logic_delays.py $(CELLS)/lib $@ flow/routed_delays.toml
+
+# runs the OpenROAD flow and times its routed design at every converter
+# corner, then the delays above
+ROUTED := $(BUILD)/flow/orfs/results/sky130hd/almtic_logic/base
+
+routed:
+	bash flow/run.sh $(BUILD)/flow
+	$(PYTHON) scripts/routed_delays.py $(CELLS)/lib $(ROUTED) flow/routed_delays.toml
+	$(MAKE) flow/logic_delays.toml
 
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: unit logic signoff pending
+test: unit logic routine signoff pending
 
 unit: setup rtl gates
 	$(PYTHON) -m pytest -q tests
@@ -156,6 +165,15 @@ mismatch: setup netlists layout rtl synth gates
 	signoff sim signoff/almtic.toml comp --corner tt --samples 30 --at vcm=0.03,0.3,0.6 | tee $(BUILD)/mismatch_comp.log
 	signoff sim signoff/almtic.toml gain --corner tt --samples 30 | tee $(BUILD)/mismatch_gain.log
 
+# channel 2 against channel 1 at code 32 over 30 seeds, extracted sampler
+skew32: setup netlists layout
+	signoff sim signoff/extra/long.toml skew32 --corner tt --samples 30 --out $(BUILD)/signoff/long.sim.skew32 | tee $(BUILD)/skew32_tt.log
+
+# datasheet plots from the sign-off run of make test
+plots:
+	$(PYTHON) scripts/plot_trim.py $(BUILD)/signoff/almtic doc/plots/trim_curves.png
+	$(PYTHON) scripts/plot_model.py $(BUILD)/signoff/almtic/spec/model/tt doc/plots/model_tt.png
+
 empty :=
 comma := ,
 crossed: setup netlists layout rtl synth gates $(CROSSINGS:%=$(BUILD)/xspice/%/almtic_logic_gates.spice)
@@ -166,3 +184,47 @@ crossed: setup netlists layout rtl synth gates $(CROSSINGS:%=$(BUILD)/xspice/%/a
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Real-number model, trim routine and model records
+# ----------------------------------------------------------------------------
+
+# PARAMS is a parameter file of the model, one corner
+PARAMS     ?= tests/cases/model_curve.txt
+MODEL_SV   := model/plusargs_pkg.sv model/trim_search.sv model/almtic_model.sv model/almtic_clocks.sv
+MODEL_VVP  := $(BUILD)/model/search_top.vvp $(BUILD)/model/image_top.vvp
+ROUTINE    := $(BUILD)/model/tb_trim_search.vvp
+
+.PHONY: model routine density model_spectrum
+
+model: $(MODEL_VVP)
+
+$(BUILD)/model/%_top.vvp: model/%_top.sv $(MODEL_SV)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s $*_top -o $@ $(MODEL_SV) $<
+
+$(ROUTINE): tests/model/tb_trim_search.sv $(MODEL_SV)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tb_trim_search -o $@ $(MODEL_SV) $<
+
+# fails on a case that does not run through, lists the cases that miss
+routine: $(ROUTINE)
+	$(PYTHON) scripts/routine_cases.py $(ROUTINE) tests/cases/model_linear.txt
+
+density: model
+	@echo "Code density of the model, not of transistors, parameters $(PARAMS)"
+	vvp -n $(BUILD)/model/image_top.vvp +params=$(PARAMS) +samples=1048576 +tone_hz=1.1e6 \
+	    +level_dbfs=0.5 +out=$(BUILD)/model/density_codes.txt
+	$(PYTHON) scripts/code_density.py $(BUILD)/model/density_codes.txt doc/plots/model_density.png
+
+# the routine sets the code at a bench skew of +50 ps, then the record runs there
+model_spectrum: model
+	@echo "Spectrum of the model, not of transistors, parameters $(PARAMS)"
+	vvp -n $(BUILD)/model/search_top.vvp +params=$(PARAMS) +skew_ps=50 > $(BUILD)/model/spectrum_search.log
+	@cat $(BUILD)/model/spectrum_search.log
+	@grep -q "^status = ok$$" $(BUILD)/model/spectrum_search.log
+	vvp -n $(BUILD)/model/image_top.vvp +params=$(PARAMS) +skew_ps=50 \
+	    +code=$$(sed -n 's/^code = //p' $(BUILD)/model/spectrum_search.log) \
+	    +out=$(BUILD)/model/spectrum_codes.txt
+	$(PYTHON) scripts/model_spectrum.py $(BUILD)/model/spectrum_codes.txt doc/plots/model_spectrum.png \
+	    "9.70 MHz at -1 dBFS, bench skew +50 ps, code $$(sed -n 's/^code = //p' $(BUILD)/model/spectrum_search.log), shift $$(sed -n 's/^shift_ps = //p' $(BUILD)/model/spectrum_search.log) ps"

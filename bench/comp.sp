@@ -45,9 +45,9 @@ Xdacp  inp 0 0 0 0 0 0 0 0 0 vref 0               cdac
 Xdacn  inn 0 0 0 0 0 0 0 0 0 vref 0               cdac
 Cloadp outp      0      10f
 Cloadn outn      0      10f
-* the logic's decision gate, one clkinv_1 input
-Cloaddp decpb    0      3.1f
-Cloaddn decnb    0      3.1f
+* the logic's decision gate, one clkinv_2 input
+Cloaddp decpb    0      4.8f
+Cloaddn decnb    0      4.8f
 
 .save v(inp) v(inn) v(clk) v(outp) v(outn)
 .tran 50p {tstop+period/2}

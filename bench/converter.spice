@@ -30,24 +30,29 @@ vrst_src rst_s  0      pwl(0 0 10n 0 10.1n {vdd})
 rrst     rst_s  rst_n  50
 
 * ----------------------------------------------------------------------------
-* Trim code 32, mid-code
+* Trim inputs held low, register at its reset code 32 (mid-code)
 * ----------------------------------------------------------------------------
 
-vtrim0   trim0  0      0
-vtrim1   trim1  0      0
-vtrim2   trim2  0      0
-vtrim3   trim3  0      0
-vtrim4   trim4  0      0
-vtrim5   trim5  0      {vdd}
+vtrim_src trim_s   0         0
+rtrim_in5 trim_s   trim_in_5 50
+rtrim_in4 trim_s   trim_in_4 50
+rtrim_in3 trim_s   trim_in_3 50
+rtrim_in2 trim_s   trim_in_2 50
+rtrim_in1 trim_s   trim_in_1 50
+rtrim_in0 trim_s   trim_in_0 50
+rtrim_ld  trim_s   trim_load 50
 
 * ----------------------------------------------------------------------------
 * Converter
 * ----------------------------------------------------------------------------
 
-xdut vinp vinn clk ck1 ck2 rst_n trim0 trim1 trim2 trim3 trim4 trim5
+xdut vinp vinn clk ck1 ck2 rst_n
++ trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1 trim_in_0 trim_load
 + code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
 + code2_9 code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
-+ valid1 valid2 vref vdda vssa vccd vssd almtic
++ valid1 valid2
++ dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid dch
++ vref vdda vssa vccd vssd almtic
 
 * ----------------------------------------------------------------------------
 * Output pin loads, 20 fF each
@@ -75,3 +80,15 @@ ccode2_1 code2_1 0 20f
 ccode2_0 code2_0 0 20f
 cvalid1  valid1  0 20f
 cvalid2  valid2  0 20f
+cdout_9  dout_9  0 20f
+cdout_8  dout_8  0 20f
+cdout_7  dout_7  0 20f
+cdout_6  dout_6  0 20f
+cdout_5  dout_5  0 20f
+cdout_4  dout_4  0 20f
+cdout_3  dout_3  0 20f
+cdout_2  dout_2  0 20f
+cdout_1  dout_1  0 20f
+cdout_0  dout_0  0 20f
+cdvalid  dvalid  0 20f
+cdch     dch     0 20f

@@ -30,8 +30,8 @@ Vclk    clk_src   0       PULSE(0 {vdd} {period/2} 100p 100p 3.0n {period})
 Rclk    clk_src   clk     50
 
 Xdut    inp inn clk outp outn decpb decnb vdda 0  comparator
-Cdecp   decpb      0      3.1f
-Cdecn   decnb      0      3.1f
+Cdecp   decpb      0      4.8f
+Cdecn   decnb      0      4.8f
 Xdacp   inp 0 0 0 0 0 0 0 0 0 vref 0              cdac
 Xdacn   inn 0 0 0 0 0 0 0 0 0 vref 0              cdac
 Cloadp  outp      0       10f
@@ -53,8 +53,8 @@ Vnzclk  nzclk_src 0       {vdd}
 Rnzclk  nzclk_src nzclk   50
 
 Xnz     nzp nzn nzclk nzoutp nzoutn nzdecpb nzdecnb vdda 0 comparator
-Cnzdecp nzdecpb    0      3.1f
-Cnzdecn nzdecnb    0      3.1f
+Cnzdecp nzdecpb    0      4.8f
+Cnzdecn nzdecnb    0      4.8f
 Xnzdacp nzp 0 0 0 0 0 0 0 0 0 vref 0              cdac
 Xnzdacn nzn 0 0 0 0 0 0 0 0 0 vref 0              cdac
 Cnzp    nzoutp    0       10f

@@ -5,6 +5,7 @@
 
 .include $ROOT/spice/sampler.spice
 .include $ROOT/spice/trimdac.spice
+.include $ROOT/bench/trimpath.spice
 
 * ----------------------------------------------------------------------------
 * Simulator options
@@ -18,18 +19,7 @@
 .options klu trtol=1e6 reltol=1e-5
 
 * ----------------------------------------------------------------------------
-* Supplies and reference
-* ----------------------------------------------------------------------------
-
-vsupply  vdda_src 0        {vdd}
-rsupply  vdda_src vdda     1
-vground  vssa     0        0
-vrefsrc  vref_src 0        {vref}
-rrefsrc  vref_src vref     10
-xcref    vref     vssa     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
-
-* ----------------------------------------------------------------------------
-* Trim code, input ramp, sampling clocks
+* Trim code and trim DAC
 * ----------------------------------------------------------------------------
 
 vtrim0   trim0    0        0
@@ -39,88 +29,14 @@ vtrim3   trim3    0        0
 vtrim4   trim4    0        0
 vtrim5   trim5    0        0
 
-* the control loop rewrites both ramps before every run
-vinpsrc  vinp_src 0        pwl(0 0.6 1 0.6)
-vinnsrc  vinn_src 0        pwl(0 0.6 1 0.6)
-rinp     vinp_src vinp     50
-rinn     vinn_src vinn     50
-
-* ck1 falls at 26.05 ns and ck2 at 76.05 ns, exactly 50 ns later
-vck1src  ck1_src  0        pulse(0 {vdd} 1n 100p 100p 24.9n 100n)
-vck2src  ck2_src  0        pulse(0 {vdd} 51n 100p 100p 24.9n 100n)
-rck1     ck1_src  ck1      50
-rck2     ck2_src  ck2      50
-
-* Time grid. With truncation-error control off, the step is set by these
-* corners, the source corners and tmax alone, so every run of either channel
-* takes the same steps through the clock rise and its sampling edge. Adaptive
-* steps differed from run to run and scattered the trim steps by 0.4 ps. The
-* corners are 25 ps apart where the gate peaks just after the clock edge.
-vgrid    grid     0        pwl(0 0 1.000n 1m 1.100n 0 1.200n 1m
-+ 1.300n 0   1.400n 1m   1.500n 0   1.600n 1m   1.700n 0
-+ 1.800n 1m   1.900n 0   2.000n 1m   3.000n 0   4.000n 1m
-+ 5.000n 0   25.500n 1m   25.800n 0   26.100n 1m   26.125n 0
-+ 26.150n 1m   26.175n 0   26.200n 1m   26.225n 0   26.250n 1m
-+ 26.300n 0   26.350n 1m   26.400n 0   26.450n 1m   26.500n 0
-+ 26.550n 1m   26.600n 0   26.650n 1m   26.700n 0)
-rgrid    grid     0        1meg
-
-* Ron probe, a 20 uA step into the channel 2 p top plate, open unless altered
-iprobe   0        top2p    pwl(0 0 1 0)
-
-* ----------------------------------------------------------------------------
-* Sampler and its loads
-* ----------------------------------------------------------------------------
-
-xsampler vinp vinn ck1 ck2 vctrl1 vctrl2 top1p top1n top2p top2n vdda vssa sampler
 xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
 
-xdac1p   top1p 0 0 0 0 0 0 0 0 0 vref vssa cdac
-xdac1n   top1n 0 0 0 0 0 0 0 0 0 vref vssa cdac
-xdac2p   top2p 0 0 0 0 0 0 0 0 0 vref vssa cdac
-xdac2n   top2n 0 0 0 0 0 0 0 0 0 vref vssa cdac
-xcomp1   top1p top1n 0 out1p out1n dec1p dec1n vdda vssa comparator
-xcomp2   top2p top2n 0 out2p out2n dec2p dec2n vdda vssa comparator
-
-* The top plates float in hold. 1 TOhm to 0.6 V gives the operating point a
-* level for them, and its 1.4 s time constant is invisible in a 100 ns run.
-vbleed   bleed    0        0.6
-rbleed1p top1p    bleed    1e12
-rbleed1n top1n    bleed    1e12
-rbleed2p top2p    bleed    1e12
-rbleed2n top2n    bleed    1e12
-
-* ----------------------------------------------------------------------------
-* Operating point
-* ----------------------------------------------------------------------------
-
-* comparators in reset, latches set one way in every run
-.ic v(out1p)={vdd} v(out1n)=0 v(out2p)={vdd} v(out2n)=0
-
-* Newton alone does not find the Vctrl buffers' error amplifiers from a cold
-* start, and gmin stepping took 800 iterations in every run. The control block
-* solves one operating point that way, copies the amplifier nodes of that
-* solution into these nodesets and reloads the circuit. Every later operating
-* point then converges in a few tens of iterations.
-.param ns_am1   = 1.0   ns_o11   = 1.0   ns_x1    = 0.75  ns_tail1 = 0.5
-.param ns_am2   = 1.0   ns_o12   = 1.0   ns_x2    = 0.75  ns_tail2 = 0.5
-.param nf_am1   = 0     nf_o11   = 0     nf_x1    = 0     nf_tail1 = 0
-.param nf_am2   = 0     nf_o12   = 0     nf_x2    = 0     nf_tail2 = 0
-.nodeset v(xtrim.xbuf1.am)={ns_am1+nf_am1} v(xtrim.xbuf1.o1)={ns_o11+nf_o11}
-+ v(xtrim.xbuf1.x)={ns_x1+nf_x1} v(xtrim.xbuf1.tail)={ns_tail1+nf_tail1}
-.nodeset v(xtrim.xbuf2.am)={ns_am2+nf_am2} v(xtrim.xbuf2.o1)={ns_o12+nf_o12}
-+ v(xtrim.xbuf2.x)={ns_x2+nf_x2} v(xtrim.xbuf2.tail)={ns_tail2+nf_tail2}
-
-* In hold the switches' gate, discharge and boost nodes sit at 0 V and the
-* top plates near 0.3 V, set by leakage. At -40 C the seeded points still
-* needed gmin stepping without these nodesets.
-.nodeset v(xsampler.xs1p.g)=0 v(xsampler.xs1p.x1)=0 v(xsampler.xs1p.x2)=0
-+ v(xsampler.xs1p.cb)=0 v(xsampler.xs1n.g)=0 v(xsampler.xs1n.x1)=0
-+ v(xsampler.xs1n.x2)=0 v(xsampler.xs1n.cb)=0 v(xsampler.xs2p.g)=0
-+ v(xsampler.xs2p.x1)=0 v(xsampler.xs2p.x2)=0 v(xsampler.xs2p.cb)=0
-+ v(xsampler.xs2n.g)=0 v(xsampler.xs2n.x1)=0 v(xsampler.xs2n.x2)=0
-+ v(xsampler.xs2n.cb)=0
-.nodeset v(top1p)=0.3 v(top1n)=0.3 v(top2p)=0.3 v(top2n)=0.3
+* Residual runs of the model bench, which sets the two searched codes and
+* their bench skews on ck2 here. Code -1 runs nothing.
+.csparam residual_code_a = -1
+.csparam residual_skew_a = 0
+.csparam residual_code_b = -1
+.csparam residual_skew_b = 0
 
 .control
 op
@@ -300,6 +216,80 @@ foreach code 0 32 63
   let vgs = gate - vin
   echo "ron $code $&ron $&vgs $&vc2 $&ctop" >> held.txt
   destroy all
+end
+
+* ----------------------------------------------------------------------------
+* Skew left at the searched codes
+* ----------------------------------------------------------------------------
+
+* At each searched code channel 1 and then channel 2 sample a rising and a
+* falling ramp, ck2 late by the bench skew. Channel 1 is measured again at
+* that code, because a trim path that moves channel 1 with the code moves its
+* instant too. The time grid moves with the sampling clock: with the grid
+* left in place, a 50 ps later ck2 read as 65 ps.
+shell rm -f residual.txt
+let searched = vector(2)
+let skews = vector(2)
+let searched[0] = residual_code_a
+let searched[1] = residual_code_b
+let skews[0] = residual_skew_a
+let skews[1] = residual_skew_b
+let search = 0
+while search < 2
+  let code = searched[search]
+  let skew = skews[search]
+  if code >= 0
+    let late = first + skew*1e-12
+    let channel = 1
+    while channel < 3
+      if channel = 1
+        let shift = 0
+      else
+        let shift = skew*1e-12
+      end
+      alterparam grid_shift = $&shift
+      reset
+      let rest = code
+      let bit = 0
+      while bit < 6
+        let level = logic*(rest % 2)
+        alter vtrim$&bit dc = $&level
+        let rest = floor(rest/2)
+        let bit = bit + 1
+      end
+      if channel = 1
+        alter vck1src pulse = [ 0 $&logic $&first 100p 100p 24.9n 100n ]
+        alter vck2src pulse = [ 0 $&logic $&never 100p 100p 24.9n 100n ]
+      else
+        alter vck1src pulse = [ 0 $&logic $&never 100p 100p 24.9n 100n ]
+        alter vck2src pulse = [ 0 $&logic $&late 100p 100p 24.9n 100n ]
+      end
+      let pass = 0
+      while pass < 2
+        let dir = 1 - 2*pass
+        let start = 0.6 - 0.5*dir
+        let end = 0.6 + 0.5*dir
+        let startn = 1.2 - start
+        let endn = 1.2 - end
+        alter vinpsrc pwl = [ 0 $&start $&t0 $&start $&t1 $&end 1 $&end ]
+        alter vinnsrc pwl = [ 0 $&startn $&t0 $&startn $&t1 $&endn 1 $&endn ]
+        tran 0.1n $&stop 0 $&tmax
+        if channel = 1
+          meas tran hp find v(top1p) at=$&read
+          meas tran hn find v(top1n) at=$&read
+        else
+          meas tran hp find v(top2p) at=$&read
+          meas tran hn find v(top2n) at=$&read
+        end
+        let held = hp - hn
+        echo "res $&code $&skew $&channel $&dir $&held" >> residual.txt
+        destroy all
+        let pass = pass + 1
+      end
+      let channel = channel + 1
+    end
+  end
+  let search = search + 1
 end
 rusage everything
 .endc

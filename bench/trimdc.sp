@@ -77,6 +77,7 @@ destroy all
 * with its bias stopped (doc/failures.rst 5.4). The bias gate nb sits near
 * 0.6 V when the bias runs and near 0 V when it has stopped.
 let logic = @vsupply[dc]
+shell rm -f vctrl.txt
 let level1 = vector(64)
 let level2 = vector(64)
 let error = vector(64)
@@ -100,6 +101,7 @@ while code < 64
   if error2 > error1
     let error[code] = error2
   end
+  echo "vctrl $&code $&v(vctrl1) $&v(vctrl2) $&v(xtrim.tap1) $&v(xtrim.tap2)" >> vctrl.txt
   let bias[code] = v(xtrim.xbuf1.nb)
   if v(xtrim.xbuf2.nb) < v(xtrim.xbuf1.nb)
     let bias[code] = v(xtrim.xbuf2.nb)

@@ -59,8 +59,9 @@ The first bit latches were written as always_latch. Yosys read_verilog warns
 that a latch was inferred, and read_slang maps it without a warning but puts
 the clear into the enable through a nand2b (0.17 ns at tt, 0.33 ns at ss),
 so the latch closed after the comparator clock fell. The sky130_fd_sc_hd
-dlrtp_1 cells are now placed in the RTL, each with its own clock gate on
-GATE and the clear on RESET_B.
+dlrtp_1 cells were then placed in the RTL, each with its own clock gate on
+GATE and the clear on RESET_B. They have since given way to set-reset stores
+of NAND gates (11.3).
 
 2 Simulation time
 =================
@@ -442,3 +443,167 @@ the turn-off ramp slowed by about a third. With the mirror at 24 times the
 reference instead of 18, the largest step was 3.46 ps (ss_cold, 85 C) but
 the span at ff_hot and -40 C only -58.4 to +59.5 ps (trim bench, extracted).
 The mirror is now 22 times the reference, which scales both by 1.09.
+
+10 Model, trim search and logic bench
+=====================================
+
+10.1 The trim bench's time grid misread a late clock
+----------------------------------------------------
+
+The first residual runs of the model bench gave +10.9 and -10.2 ps at tt
+where the model left -1.0 and +0.2 ps. At code 32 a ck2 50 ps late read as
+65.2 ps late. The fixed time grid of the trim fixture is laid around the
+nominal sampling edge, and a clock moved by two grid steps is integrated on
+other steps. With adaptive steps the same run read 50.3 ps. The grid now moves
+with the sampling clock of each residual run (grid_shift), which reads 49.8
+and -50.2 ps. Code changes and the calibration ramps keep the clock where the
+grid expects it, so the trim curve was not affected.
+
+10.2 The model ran at half speed
+--------------------------------
+
+A function call for the cycle count on every clk edge made the model take
+2.36 s of CPU for 16384 words in Icarus. With the counts written out in the
+clocked block it takes 1.24 s.
+
+10.3 Reset never happened
+-------------------------
+
+A reset net declared with the value 0 gives Icarus no falling edge, so every
+flip-flop of the model and of the logic stayed unknown. The benches now drive
+rst_n low from an unknown start.
+
+10.4 Trim code written during reset
+-----------------------------------
+
+With rst_n starting high and falling at 1 ns, the search started at time 0,
+wrote its first code during reset, and the refusal cases found the register
+at 32 instead of the starting code. rst_n is now unknown until it falls. The
+routine also read the register on the loading edge, before the register had
+taken the code, and now waits half a clk period.
+
+10.5 The zero-skew case repeated one block
+------------------------------------------
+
+Start phases in steps of 1/16 of a tone cycle shift a coherent record by
+whole sample pairs, so all 16 blocks gave the same F. Each step now adds a
+fraction of the finest step. Without the model's thermal noise the coherent
+quantisation alone biases F by up to 1.1 ps at some phases, so the case runs
+with noise.
+
+10.6 Icarus limits
+------------------
+
+Icarus 13 rejected or ran wrongly associative arrays keyed by string, string
+methods in chains, case on a string (it ran the first item), arrays of
+queues and force on a variable driven through a port. $isunknown on the
+78-bit concatenation of the logic's outputs returned true with every bit
+known, and the logic bench reads the reduction XOR instead.
+
+10.7 Counts of the first conversion
+-----------------------------------
+
+The logic bench counted eleven comparisons in the first conversion, taking
+the comparator clock's rise from unknown at time 0 as one. The counts now
+start when reset is released. A reset between a valid strobe and its stream
+word drops that word, in the model as in the logic.
+
+10.8 The gain bench ran past its budget
+---------------------------------------
+
+The gain bench took 1.27 CPU-minutes a sample against 1.0 after the sampler
+was drawn, and 1.38 with the trim register and stream in the logic. Its
+channel 1 took level a in its second conversion after a warm-up. It now
+takes it in its first, channel 2 takes level b in its second, and the input
+steps at 149 ns, after channel 2's last decision and inside a channel 1
+conversion that is not read. The run ends at 305 ns instead of 360 ns and
+takes 0.83 CPU-minutes at tt. The nominal sample reads a mismatch of 0.0103%
+where the longer run read 0.0040% on the same netlists (gain bench, tt,
+extracted sampler, no mismatch), so the shorter run adds about 0.006% of
+method error against the 0.15% limit.
+
+10.9 Random skew at code 32
+---------------------------
+
+Over 30 mismatch seeds at tt (make skew32, extracted sampler, schematic
+mismatch) channel 2 samples -22.9 to +30.0 ps from channel 1 at code 32,
+10.9 ps sigma, against the plan's 3 sigma of 10 ps. Over the same seeds of
+the trim DAC's DC bench Vctrl2 - Vctrl1 at code 32 has 3.6 mV sigma, which at
+about 0.7 ps/mV explains 2.5 ps. The rest comes from the switches and has
+not been taken apart by run. The likely share is the gate's current-limited
+discharge, whose ramp sets the turn-off instant, so a current difference
+between the channels moves it in proportion. The random skew is not fixed
+yet, and a part with more than 10 ps of it cannot trim a 50 ps bench skew of
+the wrong sign to within 6 ps.
+
+11 Logic flow and bit stores
+============================
+
+11.1 Flow set-up traps
+----------------------
+
+report_worst_slack takes no corner in this OpenROAD (STA-0562), so the
+slacks are read from report_checks of each scene. The clock tree builder put
+two levels of clkbuf_16 behind every clock gate, about 0.55 ns at ss on each
+enable, and those nets are now left out of the tree. Timing repair after the
+tree crashed with ODB-0445 until the tree was built without routing rules,
+and it rebuffered the clk tree, moving the bit gates 0.4 ns off the
+comparator gate (-0.22 ns hold at the slow corner). Clock nets driven by the
+clk port or a clock buffer are now kept as they are after the tree. Marking
+every net of clock type kept the DAC nets too and stopped the antenna repair
+(ODB-0373). The repair on global-routing parasitics spent about 3 CPU-minutes
+on paths it could not fix and is off.
+
+11.2 Constraints that paired the wrong edges
+--------------------------------------------
+
+rst_n, placed 4.7 ns after a rising clk edge, was timed against the
+falling-edge flip-flop at 3.125 ns (-1.05 ns recovery), because STA pairs
+edges by the launch edge. Its delay is now given from the falling edge. The
+sign-off's mean-arrival reference first fell on a bit gate's pin, so the
+decisions were timed 0.5 ns late, and the bit loop is now counted from the
+comparator gate's clock pin. The data checks of the set gates paired a
+decision given from the rising edge with the previous enable fall
+(-6.3 ns), and the decision delays are now given from the following edge.
+
+11.3 The bit latch did not fit its 1.2 ns
+-----------------------------------------
+
+At the slow Liberty corner with the 5% derate the decision reached the MSB
+DAC port in 1.348 ns with dlrtp_4 latches (-0.148 ns setup) and 1.5 ns with
+the resizer alone (-0.295 ns), because every kit latch needs at least
+0.95 ns from D to Q there. Each bit is now held by three NAND2 gates: a set
+gate opened by the bit's enable, and a cross-coupled pair cleared on the
+falling edge of cycle 12. The decision reaches the DAC port through an
+inverter and two NAND gates in 0.79 ns (+0.30 ns at ss_n40C_1v60, flow),
+and the bit holds when the comparator resets, which removes the latch's
+hold race. The full bench gave 57.57 dB at tt and 57.47 dB at ss_cold with
+the routed delays, against 56.97 and 56.0 dB with the latches and Liberty
+delays.
+
+11.4 Troubles of the set-reset store in the flow
+------------------------------------------------
+
+With the loop arc of the store cut, the clear's release showed as a DAC rise
+from rst_n (-3.8 ns) and the clear as a path into the code flip-flops
+(-0.48 ns), and both are false paths. The tree builder followed the clock
+through the NAND gates onto the DAC ports and its latency balancer crashed
+(signal 11) in the loops, so those nets are left out and the tree is built
+without insertion delay. Global placement removed the 20 enable delay
+buffers until they were marked dont_touch. The set must last until the held
+side has fallen, and without those buffers a decision at the end of its
+2.2 ns had -0.06 ns before its enable fell. The comparator gate sat on a
+13-sink leaf with a 0.13 ns edge and missed its 0.35 ns by 2 ps, and now has
+a clock buffer of its own.
+
+11.5 The cycle-12 clear is late at the slow corner
+--------------------------------------------------
+
+On the routed design at ss_n40C_1v60 the clear reaches the DAC ports 2.43 to
+2.55 ns after the falling edge of cycle 12, so 0.85 to 0.98 ns after the
+sampling clock rises and the switch closes (0.73 to 0.87 ns at ss_100C_1v60).
+At tt it arrives 0.3 ns before, and at ff 0.7 ns before. The time goes into
+the clock tree (0.7 ns), the falling-edge flip-flop (0.86 ns), the clear
+buffer (0.44 ns) and the store (0.47 ns). Every SNDR row is met with the
+routed delays, but at the slow corner the bottom plates return through the
+closed switch for the first nanosecond of track, and this is not fixed.

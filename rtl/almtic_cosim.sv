@@ -6,32 +6,40 @@
 
 // ngspice lists a vector's nodes from the most significant bit down, port by
 // port. Changes on an output port wider than 32 bits never reach ngspice, so
-// each channel has its own.
+// each channel has its own, and the trim register and the stream share a
+// third.
 module almtic_cosim (
-    input  wire [7:0]  din,
-    output wire [29:0] dout1,
-    output wire [29:0] dout2
+    input  wire [14:0] inputs,
+    output wire [29:0] channel1,
+    output wire [29:0] channel2,
+    output wire [17:0] shared
 );
 
     almtic_logic logic_top (
-        .clk          (din[7]),
-        .rst_n        (din[6]),
-        .ck1          (din[5]),
-        .ck2          (din[4]),
-        .decision1_pb (din[3]),
-        .decision1_nb (din[2]),
-        .decision2_pb (din[1]),
-        .decision2_nb (din[0]),
-        .comp_clk1    (dout1[29]),
-        .dac1_p       (dout1[28:20]),
-        .dac1_n       (dout1[19:11]),
-        .code1        (dout1[10:1]),
-        .valid1       (dout1[0]),
-        .comp_clk2    (dout2[29]),
-        .dac2_p       (dout2[28:20]),
-        .dac2_n       (dout2[19:11]),
-        .code2        (dout2[10:1]),
-        .valid2       (dout2[0])
+        .clk          (inputs[14]),
+        .rst_n        (inputs[13]),
+        .ck1          (inputs[12]),
+        .ck2          (inputs[11]),
+        .trim_in      (inputs[10:5]),
+        .trim_load    (inputs[4]),
+        .decision1_pb (inputs[3]),
+        .decision1_nb (inputs[2]),
+        .decision2_pb (inputs[1]),
+        .decision2_nb (inputs[0]),
+        .comp_clk1    (channel1[29]),
+        .dac1_p       (channel1[28:20]),
+        .dac1_n       (channel1[19:11]),
+        .code1        (channel1[10:1]),
+        .valid1       (channel1[0]),
+        .comp_clk2    (channel2[29]),
+        .dac2_p       (channel2[28:20]),
+        .dac2_n       (channel2[19:11]),
+        .code2        (channel2[10:1]),
+        .valid2       (channel2[0]),
+        .trim         (shared[17:12]),
+        .dout         (shared[11:2]),
+        .dvalid       (shared[1]),
+        .dch          (shared[0])
     );
 
 endmodule

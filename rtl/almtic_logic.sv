@@ -1,5 +1,5 @@
 // ============================================================================
-// almtic_logic.sv   SAR logic of both Almtic channels
+// almtic_logic.sv   SAR logic, trim register and output stream
 // ============================================================================
 
 `timescale 1ns/1ps
@@ -9,6 +9,8 @@ module almtic_logic (
     input  logic       rst_n,
     input  logic       ck1,
     input  logic       ck2,
+    input  logic [5:0] trim_in,
+    input  logic       trim_load,
     input  logic       decision1_pb,
     input  logic       decision1_nb,
     input  logic       decision2_pb,
@@ -22,8 +24,18 @@ module almtic_logic (
     output logic [9:0] code1,
     output logic [9:0] code2,
     output logic       valid1,
-    output logic       valid2
+    output logic       valid2,
+    output logic [5:0] trim,
+    output logic [9:0] dout,
+    output logic       dvalid,
+    output logic       dch
 );
+
+    localparam logic [5:0] TRIM_MID = 6'd32;
+
+    // ------------------------------------------------------------------------
+    // Channels
+    // ------------------------------------------------------------------------
 
     sar_ctrl channel1 (
         .clk         (clk),
@@ -50,5 +62,40 @@ module almtic_logic (
         .code        (code2),
         .valid       (valid2)
     );
+
+    // ------------------------------------------------------------------------
+    // Trim register
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            trim <= TRIM_MID;
+        else if (trim_load)
+            trim <= trim_in;
+    end
+
+    // ------------------------------------------------------------------------
+    // Interleaved stream
+    // ------------------------------------------------------------------------
+
+    // The two results are 8 clk cycles apart because ck2 lags ck1 by 50 ns,
+    // so they never meet here. With both strobes in one cycle, channel 2's
+    // word would be lost.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dout   <= 10'd0;
+            dvalid <= 1'b0;
+            dch    <= 1'b0;
+        end else begin
+            dvalid <= valid1 || valid2;
+            if (valid1) begin
+                dout <= code1;
+                dch  <= 1'b0;
+            end else if (valid2) begin
+                dout <= code2;
+                dch  <= 1'b1;
+            end
+        end
+    end
 
 endmodule

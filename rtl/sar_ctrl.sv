@@ -23,10 +23,11 @@ module sar_ctrl (
     logic       cks_q;
     logic [3:0] cycle;
     logic       compare_next;
+    logic       comparator_clk;
     logic       clear_q;
     logic       clear_n;
-    logic       higher_p_next;
-    logic       higher_n_next;
+    logic       higher_p;
+    logic       higher_n;
     logic [9:0] bit_p;
     logic [9:1] bit_n;
 
@@ -58,17 +59,26 @@ module sar_ctrl (
     // Enabled in cycles 1 to 10, so the gated clock rises in cycles 2 to 11
     assign compare_next = (cycle >= 4'd1) && (cycle <= 4'd10);
 
-    sky130_fd_sc_hd__dlclkp_1 comparator_gate (
-        .CLK  (clk),
+    // The widest gate of the kit: the comparator clock has 0.35 ns from the
+    // gate's clock pin to the port at the slow corner. The gate takes clk
+    // through a buffer of its own, outside the clock tree, because it meets
+    // that only with a sharp edge (a tree leaf of 13 sinks gave 0.13 ns).
+    sky130_fd_sc_hd__clkbuf_4 comparator_clock (
+        .A (clk),
+        .X (comparator_clk)
+    );
+
+    sky130_fd_sc_hd__dlclkp_4 comparator_gate (
+        .CLK  (comparator_clk),
         .GATE (compare_next),
         .GCLK (comp_clk)
     );
 
     // ------------------------------------------------------------------------
-    // Bit latches
+    // Bit storage
     // ------------------------------------------------------------------------
 
-    // Every latch clears on the falling edge of cycle 12, so the bottom plates
+    // Every bit clears on the falling edge of cycle 12, so the bottom plates
     // return to vref while the switch is still open.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -79,42 +89,56 @@ module sar_ctrl (
 
     assign clear_n = rst_n && !clear_q;
 
-    // The latch of bit 11 - n is open for the clk high phase of cycle n. Its
-    // enable comes from a clock gate like the comparator's, so it cannot
-    // glitch when the cycle count moves.
-    //
-    // The decision inputs are both high in reset and one falls on a decision,
-    // so each DAC bit moves once. The latch must close before the comparator's
-    // reset returns them high. It closes with the comparator clock's fall,
-    // while the reset still has to pass the comparator's clock buffer, reset
-    // devices and output inverters. Kit latches are placed here because an
-    // inferred latch took its clear as an OR on the enable, delaying the close.
-    assign higher_p_next = !decision_pb;
-    assign higher_n_next = !decision_nb;
+    // The decision inputs are both high in reset and one falls on a decision.
+    sky130_fd_sc_hd__clkinv_2 higher_p_gate (
+        .A (decision_pb),
+        .Y (higher_p)
+    );
 
+    sky130_fd_sc_hd__clkinv_2 higher_n_gate (
+        .A (decision_nb),
+        .Y (higher_n)
+    );
+
+    // The set gate of bit 11 - n is open for the clk high phase of cycle n,
+    // shifted by its enable delay. The enable comes from a clock gate like the
+    // comparator's, so it cannot glitch when the cycle count moves. It opens
+    // only after the comparator's reset has returned the last decision high,
+    // which the flow checks. The clear lasts from the falling edge of cycle 12
+    // to that of cycle 13, when no enable rises, so a set and a clear never
+    // meet.
     for (genvar b = 0; b < 10; b++) begin : decision
+        logic gated;
         logic enable;
 
         sky130_fd_sc_hd__dlclkp_1 bit_gate (
             .CLK  (clk),
             .GATE (cycle == 4'(10 - b)),
-            .GCLK (enable)
+            .GCLK (gated)
         );
 
-        sky130_fd_sc_hd__dlrtp_1 latch_p (
-            .D       (higher_p_next),
-            .GATE    (enable),
-            .RESET_B (clear_n),
-            .Q       (bit_p[b])
+        // The enable lags its gate by 0.9 ns at the slow corner, so that a
+        // decision at the end of its budget still latches before the enable
+        // falls. An early decision waits for the enable, well within the loop.
+        sky130_fd_sc_hd__clkdlybuf4s50_1 bit_delay (
+            .A (gated),
+            .X (enable)
+        );
+
+        sar_bit store_p (
+            .higher  (higher_p),
+            .enable  (enable),
+            .clear_n (clear_n),
+            .held    (bit_p[b])
         );
 
         // the last decision moves no capacitor
         if (b > 0) begin : side_n
-            sky130_fd_sc_hd__dlrtp_1 latch_n (
-                .D       (higher_n_next),
-                .GATE    (enable),
-                .RESET_B (clear_n),
-                .Q       (bit_n[b])
+            sar_bit store_n (
+                .higher  (higher_n),
+                .enable  (enable),
+                .clear_n (clear_n),
+                .held    (bit_n[b])
             );
         end
     end
@@ -136,5 +160,42 @@ module sar_ctrl (
                 code <= bit_p;
         end
     end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// One DAC bit, a set-reset latch of kit NAND gates
+// ----------------------------------------------------------------------------
+
+module sar_bit (
+    input  logic higher,
+    input  logic enable,
+    input  logic clear_n,
+    output logic held
+);
+
+    logic set_n;
+    logic held_n;
+
+    // The set must last until held_n has fallen, because the comparator's
+    // reset or the enable's fall ends it. The flow checks that a decision
+    // reaches the set gate early enough for that.
+    sky130_fd_sc_hd__nand2_1 set_gate (
+        .A (higher),
+        .B (enable),
+        .Y (set_n)
+    );
+
+    sky130_fd_sc_hd__nand2_4 drive_gate (
+        .A (set_n),
+        .B (held_n),
+        .Y (held)
+    );
+
+    sky130_fd_sc_hd__nand2_1 hold_gate (
+        .A (held),
+        .B (clear_n),
+        .Y (held_n)
+    );
 
 endmodule

@@ -47,11 +47,11 @@ def value_at(history, time):
     return value
 
 
-def read_results(path):
-    """[(time, channel, code)] at every rising edge of valid1 and valid2."""
+def read_results(path, channels=(1, 2)):
+    """[(time, channel, code)] at every rising edge of each channel's valid."""
     changes = read_vcd(path)
     results = []
-    for channel in (1, 2):
+    for channel in channels:
         valid = next((history for name, history in changes.items() if name.endswith(f"valid{channel}")), None)
         bits = {int(match[1]): history for name, history in changes.items()
                 if (match := re.search(rf"code{channel}_(\d)$", name))}

@@ -59,7 +59,7 @@ def read_log(path):
 
 
 # Which result of each channel, in time order, converted level a and level b
-PICKS = {1: (1, 2), 2: (0, 2)}
+PICKS = {1: (0, 2), 2: (0, 1)}
 
 
 def fine_codes(results, values, picks=PICKS):

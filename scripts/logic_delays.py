@@ -5,16 +5,20 @@
 """Write the gate-netlist delays of each converter corner as TOML.
 
 Usage:
-  logic_delays.py LIBERTY_DIR OUT.toml
+  logic_delays.py LIBERTY_DIR OUT.toml [ROUTED.toml]
 
 Each arc is read from the kit's Liberty at the file named in CORNERS, with
 bilinear interpolation in input slew and load, as the worst over the arc's
-timing groups. scripts/logic_netlist.py turns these into XSPICE models.
+timing groups and related pins. With ROUTED.toml (scripts/routed_delays.py), the models that
+it holds for a corner replace the Liberty estimates. scripts/logic_netlist.py
+turns these into XSPICE models.
 """
 
 import os
 import re
 import sys
+import textwrap
+import tomllib
 
 LIBRARY = "sky130_fd_sc_hd"
 
@@ -34,32 +38,44 @@ CORNERS = {
 
 # loads in pF
 INTERNAL_LOAD = 0.005
-# MSB driver of the DAC (16 um and 2 um gates) and its route
-DAC_LOAD = 0.035
+# MSB driver of the DAC (16 um and 2 um gates), its route and the hold gate
+DAC_LOAD = 0.037
 # comparator clock buffer (2 um and 1 um gates) and its route
 CLOCK_LOAD = 0.010
-# the decision inverter of a side drives ten latch inputs
-DECISION_LOAD = 0.018
+# ten set gates and their route
+DECISION_LOAD = 0.027
+# one input of a drive gate and its route
+DRIVE_INPUT_LOAD = 0.010
+# the set gates of both sides of a bit and their route
+ENABLE_LOAD = 0.007
+# the enable delay of a bit, next to its clock gate
+GATED_LOAD = 0.004
+# the comparator clock gate behind its own clock buffer
+GATE_CLOCK_LOAD = 0.006
 
 # 100 ps 0-100% clk edge of the benches, as a 20-80% slew in ns
 CLOCK_SLEW = 0.06
 
-# model: cell, output pin, related pin, load, input slew (None: internal);
-# a reset only ever pulls Q low
+# model: cell, output pin, related pins, load, input slew (None: internal).
+# The kit cells that the RTL places are filed under their own names, each at
+# the load of its place in the bit path. A reset only ever pulls Q low.
 ARCS = {
-    "inv":          ("clkinv_1",  "Y",    "A",       DECISION_LOAD, None),
-    "and":          ("and2_1",    "X",    "A",       INTERNAL_LOAD, None),
-    "nand":         ("nand2_1",   "Y",    "A",       INTERNAL_LOAD, None),
-    "or":           ("or2_1",     "X",    "A",       INTERNAL_LOAD, None),
-    "nor":          ("nor2_1",    "Y",    "A",       INTERNAL_LOAD, None),
-    "xor":          ("xor2_1",    "X",    "A",       INTERNAL_LOAD, None),
-    "xnor":         ("xnor2_1",   "Y",    "A",       INTERNAL_LOAD, None),
-    "flop_clock":   ("dfrtp_1",   "Q",    "CLK",     INTERNAL_LOAD, CLOCK_SLEW),
-    "flop_reset":   ("dfrtp_1",   "Q",    "RESET_B", INTERNAL_LOAD, None),
-    "latch_data":   ("dlrtp_1",   "Q",    "D",       DAC_LOAD,      None),
-    "latch_enable": ("dlrtp_1",   "Q",    "GATE",    DAC_LOAD,      None),
-    "latch_reset":  ("dlrtp_1",   "Q",    "RESET_B", DAC_LOAD,      None),
-    "clock_gate":   ("dlclkp_1",  "GCLK", "CLK",     CLOCK_LOAD,    CLOCK_SLEW),
+    "inv":             ("inv_1",           "Y",    ("A",),       INTERNAL_LOAD,    None),
+    "and":             ("and2_1",          "X",    ("A",),       INTERNAL_LOAD,    None),
+    "nand":            ("nand2_1",         "Y",    ("A",),       INTERNAL_LOAD,    None),
+    "or":              ("or2_1",           "X",    ("A",),       INTERNAL_LOAD,    None),
+    "nor":             ("nor2_1",          "Y",    ("A",),       INTERNAL_LOAD,    None),
+    "xor":             ("xor2_1",          "X",    ("A",),       INTERNAL_LOAD,    None),
+    "xnor":            ("xnor2_1",         "Y",    ("A",),       INTERNAL_LOAD,    None),
+    "flop_clock":      ("dfrtp_1",         "Q",    ("CLK",),     INTERNAL_LOAD,    CLOCK_SLEW),
+    "flop_reset":      ("dfrtp_1",         "Q",    ("RESET_B",), INTERNAL_LOAD,    None),
+    "clkinv_2":        ("clkinv_2",        "Y",    ("A",),       DECISION_LOAD,    None),
+    "nand2_1":         ("nand2_1",         "Y",    ("A", "B"),   DRIVE_INPUT_LOAD, None),
+    "nand2_4":         ("nand2_4",         "Y",    ("A", "B"),   DAC_LOAD,         None),
+    "dlclkp_1":        ("dlclkp_1",        "GCLK", ("CLK",),     GATED_LOAD,       CLOCK_SLEW),
+    "clkdlybuf4s50_1": ("clkdlybuf4s50_1", "X",    ("A",),       ENABLE_LOAD,      None),
+    "clkbuf_4":        ("clkbuf_4",        "X",    ("A",),       GATE_CLOCK_LOAD,  CLOCK_SLEW),
+    "dlclkp_4":        ("dlclkp_4",        "GCLK", ("CLK",),     CLOCK_LOAD,       CLOCK_SLEW),
 }
 
 
@@ -157,13 +173,17 @@ def corner_delays(text):
         inverter = arc(text, "inv_1", "Y", "A", slew, INTERNAL_LOAD)
         slew = (inverter["rise_transition"] + inverter["fall_transition"]) / 2
     delays = {}
-    for model, (cell, pin, related, load, fixed_slew) in ARCS.items():
-        if related == "RESET_B":
-            found = arc(text, cell, pin, related, fixed_slew or slew, load, ("cell_fall", "fall_transition"))
-            found["cell_rise"], found["rise_transition"] = found["cell_fall"], found["fall_transition"]
-        else:
-            found = arc(text, cell, pin, related, fixed_slew or slew, load,
-                        ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    for model, (cell, pin, related_pins, load, fixed_slew) in ARCS.items():
+        found = {}
+        for related in related_pins:
+            if related == "RESET_B":
+                one = arc(text, cell, pin, related, fixed_slew or slew, load, ("cell_fall", "fall_transition"))
+                one["cell_rise"], one["rise_transition"] = one["cell_fall"], one["fall_transition"]
+            else:
+                one = arc(text, cell, pin, related, fixed_slew or slew, load,
+                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+            for key, value in one.items():
+                found[key] = max(found.get(key, 0.0), value)
         delays[model] = {
             "rise_ps": round(1e3 * found["cell_rise"], 1),
             "fall_ps": round(1e3 * found["cell_fall"], 1),
@@ -173,35 +193,66 @@ def corner_delays(text):
     return delays
 
 
-def write(delays, sources, path):
+def routed_models(path):
+    """{corner: {model: values}} of a routed delays file, checked against CORNERS."""
+    with open(path, "rb") as stream:
+        corners = tomllib.load(stream)
+    if set(corners) != set(CORNERS):
+        raise ValueError(f"{path} has corners {sorted(corners)}, not those of CORNERS")
+    found = {}
+    for corner, entry in corners.items():
+        if entry.get("liberty") != f"{LIBRARY}__{CORNERS[corner]}.lib":
+            raise ValueError(f"{path}: corner {corner} was timed with {entry.get('liberty')}")
+        models = {key: value for key, value in entry.items() if key != "liberty"}
+        for model, values in models.items():
+            if (model not in ARCS or not isinstance(values, dict)
+                    or set(values) != {"rise_ps", "fall_ps", "rise_slew_ps", "fall_slew_ps"}):
+                raise ValueError(f"{path}: corner {corner} has an unusable entry {model}")
+        found[corner] = models
+    return found
+
+
+def merge(delays, routed):
+    """Put the routed models in place of the Liberty ones; their names, sorted."""
+    for corner, models in routed.items():
+        delays[corner].update(models)
+    return sorted({model for models in routed.values() for model in models})
+
+
+def write(delays, sources, path, routed_names=(), routed_path=None):
     lines = ["# " + "=" * 76,
              f"# {os.path.basename(path)}   XSPICE logic delays per corner",
              "# " + "=" * 76,
              "",
              "# Generated by scripts/logic_delays.py from the sky130_fd_sc_hd Liberty",
-             "# files named below. Edit the generator, not this file.",
-             ""]
+             "# files named below. Edit the generator, not this file."]
+    if routed_names:
+        note = f"The models {', '.join(routed_names)} are those of the routed design, from {routed_path}."
+        lines += ["# " + line for line in textwrap.wrap(note, 74)]
+    lines.append("")
     for corner, models in delays.items():
         lines.append(f"[{corner}]")
         lines.append(f'liberty = "{sources[corner]}"')
         lines.append("")
         for model, values in models.items():
             fields = ", ".join(f"{key} = {value}" for key, value in values.items())
-            lines.append(f"{model:<12} = {{{fields}}}")
+            lines.append(f"{model:<15} = {{{fields}}}")
         lines.append("")
     with open(path, "w") as stream:
         stream.write("\n".join(lines))
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         sys.exit(__doc__)
+    routed = routed_models(argv[3]) if len(argv) == 4 else {}
     delays, sources = {}, {}
     for corner, name in CORNERS.items():
         sources[corner] = f"{LIBRARY}__{name}.lib"
         with open(os.path.join(argv[1], sources[corner])) as stream:
             delays[corner] = corner_delays(stream.read())
-    write(delays, sources, argv[2])
+    names = merge(delays, routed)
+    write(delays, sources, argv[2], names, argv[3] if routed else None)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,9 @@ Usage:
 spice: sky130_fd_sc_hd instances, for the transistor-level power bench.
 xspice: XSPICE digital gates behind adc and dac bridges, for the converter
 benches, as the subcircuit TOP_gates with the delays of one corner from the
-file that scripts/logic_delays.py writes.
+file that scripts/logic_delays.py writes. A kit cell placed in the RTL takes
+the delays filed under its own name (nand2_4), at any drive strength that
+the file holds.
 wrapper: the subcircuit TOP around one TOP_gates, which sign-off takes from
 the netlist of the corner it runs.
 Vector ports become one node a bit, NAME_BIT, most significant bit first, in
@@ -26,6 +28,27 @@ import tomllib
 
 POWER = {"VPWR": "vccd", "VPB": "vccd", "VGND": "vssd", "VNB": "vssd"}
 
+KIT = "sky130_fd_sc_hd__"
+
+# kit cells placed in the RTL, by family: XSPICE primitive, inputs, output
+KIT_FORMS = {
+    "inv":           ("d_inverter", ("A",), "Y"),
+    "clkinv":        ("d_inverter", ("A",), "Y"),
+    "clkbuf":        ("d_buffer", ("A",), "X"),
+    "clkdlybuf4s50": ("d_buffer", ("A",), "X"),
+    "nand2":         ("d_nand", ("A", "B"), "Y"),
+    "dlclkp":        ("d_and", ("CLK", "GATE"), "GCLK"),
+}
+
+
+def family(cell):
+    """The family of a kit cell name without its library prefix (nand2_4 gives nand2)."""
+    match = re.fullmatch(r"([a-z0-9]+?)_(\d+)", cell)
+    if not match or match[1] not in KIT_FORMS:
+        raise ValueError(f"the kit cell {cell} has no XSPICE form here")
+    return match[1]
+
+
 # XSPICE models. Flip-flops and latches add rise_delay and fall_delay to their
 # own delays, and these default to 1 ns. A dac_bridge ramps from 0 to 100% in
 # t_rise, so its mid-swing comes half a ramp after the cell ahead of it
@@ -33,7 +56,6 @@ POWER = {"VPWR": "vccd", "VPB": "vccd", "VGND": "vssd", "VNB": "vssd"}
 MODELS = """\
 .model logic_receive     adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 .model logic_drive       dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={drive_rise}p t_fall={drive_fall}p)
-.model logic_drive_clock dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={clock_rise}p t_fall={clock_fall}p)
 .model logic_inv         d_inverter (rise_delay={inv}p fall_delay={inv}p)
 .model logic_and         d_and      (rise_delay={and}p fall_delay={and}p)
 .model logic_nand        d_nand     (rise_delay={nand}p fall_delay={nand}p)
@@ -43,9 +65,8 @@ MODELS = """\
 .model logic_xnor        d_xnor     (rise_delay={xnor}p fall_delay={xnor}p)
 .model logic_flop        d_dff      (clk_delay={flop_clock}p set_delay={flop_reset}p reset_delay={flop_reset}p
 +                                    rise_delay={edge}p fall_delay={edge}p ic=0)
-.model logic_latch       d_dlatch   (data_delay={latch_data}p enable_delay={latch_enable}p set_delay={latch_reset}p
-+                                    reset_delay={latch_reset}p rise_delay={edge}p fall_delay={edge}p ic=0)
-.model logic_gate        d_and      (rise_delay={gate}p fall_delay={gate}p)
+.model logic_gate_latch  d_dlatch   (data_delay={edge}p enable_delay={edge}p set_delay={edge}p reset_delay={edge}p
++                                    rise_delay={edge}p fall_delay={edge}p ic=0)
 .model logic_low         d_pulldown
 .model logic_high        d_pullup
 """
@@ -55,39 +76,56 @@ RAMP_PER_SLEW = 1 / 0.6
 SHORTEST = 1.0
 
 
-def models(delays):
-    """The .model cards of one corner from its entry of the delays file.
+def ramp(delays, model, edge):
+    return RAMP_PER_SLEW * delays[model][f"{edge}_slew_ps"]
+
+
+def slower(delays, model, rise_back=0.0, fall_back=0.0):
+    """The slower edge of a model, less what a bridge behind it adds.
 
     Every gate, flip-flop and latch gets the slower of its rise and fall
     delays on both edges. With unequal edges an XSPICE gate can lose a
     glitch: a later input change that restores the output is not posted, and
     the earlier pending edge still lands (a cycle count jumped from 6 to 15).
     """
-    def ramp(model, edge):
-        return RAMP_PER_SLEW * delays[model][f"{edge}_slew_ps"]
+    return max(delays[model]["rise_ps"] - rise_back, delays[model]["fall_ps"] - fall_back, SHORTEST)
 
-    def slower(model, rise_back=0.0, fall_back=0.0):
-        return max(delays[model]["rise_ps"] - rise_back, delays[model]["fall_ps"] - fall_back, SHORTEST)
 
-    values = {"drive_rise": ramp("latch_data", "rise"), "drive_fall": ramp("latch_data", "fall"),
-              "clock_rise": ramp("clock_gate", "rise"), "clock_fall": ramp("clock_gate", "fall")}
+def models(delays):
+    """The .model cards of the Yosys cells at one corner from its entry of the delays file."""
+    values = {"drive_rise": ramp(delays, "flop_clock", "rise"), "drive_fall": ramp(delays, "flop_clock", "fall")}
     for gate in ("inv", "and", "nand", "or", "nor", "xor", "xnor"):
-        values[gate] = slower(gate)
+        values[gate] = slower(delays, gate)
 
     # flip-flops and latches add SHORTEST on either edge
-    values["flop_clock"] = slower("flop_clock") - SHORTEST
+    values["flop_clock"] = slower(delays, "flop_clock") - SHORTEST
     values["flop_reset"] = max(delays["flop_reset"]["fall_ps"] - SHORTEST, SHORTEST)
-
-    # the bit latches drive the DAC through the bridge
-    half_rise, half_fall = values["drive_rise"] / 2, values["drive_fall"] / 2
-    values["latch_data"] = max(slower("latch_data", half_rise, half_fall) - SHORTEST, SHORTEST)
-    values["latch_enable"] = max(slower("latch_enable", half_rise, half_fall) - SHORTEST, SHORTEST)
-    values["latch_reset"] = max(delays["latch_reset"]["fall_ps"] - half_fall - SHORTEST, SHORTEST)
-
-    # the comparator clock leaves through its own bridge
-    values["gate"] = slower("clock_gate", values["clock_rise"] / 2, values["clock_fall"] / 2)
     values["edge"] = SHORTEST
     return MODELS.format(**{key: f"{value:.1f}" for key, value in values.items()})
+
+
+def kit_models(delays, used):
+    """The .model cards of the kit cells used, as {(cell, drives a port)}.
+
+    A cell that drives a port gives back half the ramp of the bridge behind
+    it, which is its own.
+    """
+    cards = []
+    for cell, ported in sorted(used):
+        if cell not in delays:
+            raise ValueError(f"the delays file has no entry for the kit cell {cell}")
+        primitive = KIT_FORMS[family(cell)][0]
+        if ported:
+            rise, fall = ramp(delays, cell, "rise"), ramp(delays, cell, "fall")
+            delay = slower(delays, cell, rise / 2, fall / 2)
+            cards.append(f".model logic_{cell + '_port':<13} {primitive:<10} (rise_delay={delay:.1f}p "
+                         f"fall_delay={delay:.1f}p)")
+            cards.append(f".model logic_drive_{cell:<7} dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+                         f"t_rise={rise:.1f}p t_fall={fall:.1f}p)")
+        else:
+            delay = slower(delays, cell)
+            cards.append(f".model logic_{cell:<13} {primitive:<10} (rise_delay={delay:.1f}p fall_delay={delay:.1f}p)")
+    return "\n".join(cards)
 
 
 def load_delays(path, corner):
@@ -190,6 +228,16 @@ def to_xspice(netlist, top, delays, subckt=None):
             lines.append(f"ainv_{inverted[bit][2:]} {node(bit)} {inverted[bit]} logic_inv")
         return inverted[bit]
 
+    # kit cells that drive a port go out through a bridge of their own
+    drivers, used = {}, set()
+    for cell in module["cells"].values():
+        if cell["type"].startswith(KIT):
+            name = cell["type"][len(KIT):]
+            output = cell["connections"][KIT_FORMS[family(name)][2]][0]
+            used.add((name, output in nodes))
+            if output in nodes:
+                drivers[nodes[output]] = name
+
     for name, cell in module["cells"].items():
         kind, pins = cell["type"], {pin: bits[0] for pin, bits in cell["connections"].items()}
         tag = label(name)
@@ -200,13 +248,19 @@ def to_xspice(netlist, top, delays, subckt=None):
         elif kind in ("$_DFF_PN0_", "$_DFF_NN0_"):
             clock = node(pins["C"]) if kind == "$_DFF_PN0_" else inverse(pins["C"])
             lines.append(f"a{tag} {node(pins['D'])} {clock} d_low {inverse(pins['R'])} {node(pins['Q'])} NULL logic_flop")
-        elif kind == "sky130_fd_sc_hd__dlrtp_1":
-            lines.append(f"a{tag} {node(pins['D'])} {node(pins['GATE'])} d_low {inverse(pins['RESET_B'])} "
-                         f"{node(pins['Q'])} NULL logic_latch")
-        elif kind == "sky130_fd_sc_hd__dlclkp_1":
-            # the clock gate: a latch open while CLK is low, then AND with CLK
-            lines.append(f"a{tag}_latch {node(pins['GATE'])} {inverse(pins['CLK'])} d_low d_low d_{tag}_enable NULL logic_latch")
-            lines.append(f"a{tag}_and [{node(pins['CLK'])} d_{tag}_enable] {node(pins['GCLK'])} logic_gate")
+        elif kind.startswith(KIT):
+            cell_name = kind[len(KIT):]
+            primitive, inputs, output = KIT_FORMS[family(cell_name)]
+            model = f"logic_{cell_name}_port" if pins[output] in nodes else f"logic_{cell_name}"
+            if family(cell_name) == "dlclkp":
+                # a latch open while CLK is low, then AND with CLK
+                lines.append(f"a{tag}_latch {node(pins['GATE'])} {inverse(pins['CLK'])} d_low d_low "
+                             f"d_{tag}_enable NULL logic_gate_latch")
+                lines.append(f"a{tag}_and [{node(pins['CLK'])} d_{tag}_enable] {node(pins['GCLK'])} {model}")
+            elif len(inputs) == 1:
+                lines.append(f"a{tag} {node(pins[inputs[0]])} {node(pins[output])} {model}")
+            else:
+                lines.append(f"a{tag} [{' '.join(node(pins[pin]) for pin in inputs)}] {node(pins[output])} {model}")
         else:
             raise ValueError(f"cell {name} is a {kind}, which has no XSPICE form here")
 
@@ -214,18 +268,18 @@ def to_xspice(netlist, top, delays, subckt=None):
     outputs = [port for port in ports if directions[port] == "output"]
     if len(inputs) + len(outputs) != len(ports):
         raise ValueError("only input and output ports are supported")
-    gated = {nodes[cell["connections"]["GCLK"][0]] for cell in module["cells"].values()
-             if cell["type"] == "sky130_fd_sc_hd__dlclkp_1" and cell["connections"]["GCLK"][0] in nodes}
-    clocks = [port for port in outputs if port in gated]
-    others = [port for port in outputs if port not in gated]
     head = [f".subckt {subckt or top} {' '.join(ports)} vccd vssd",
             f"areceive [{' '.join(inputs)}] [{' '.join('d_' + port for port in inputs)}] logic_receive"]
+    others = [port for port in outputs if port not in drivers]
     if others:
         head.append(f"adrive [{' '.join('d_' + port for port in others)}] [{' '.join(others)}] logic_drive")
-    if clocks:
-        head.append(f"adrive_clock [{' '.join('d_' + port for port in clocks)}] [{' '.join(clocks)}] logic_drive_clock")
+    for cell in sorted(set(drivers.values())):
+        driven = [port for port in outputs if drivers.get(port) == cell]
+        head.append(f"adrive_{cell} [{' '.join('d_' + port for port in driven)}] [{' '.join(driven)}] "
+                    f"logic_drive_{cell}")
     head += ["alow d_low logic_low", "ahigh d_high logic_high"]
-    return "\n".join(head + lines + [models(delays).rstrip("\n"), f".ends {subckt or top}"]) + "\n"
+    cards = [models(delays).rstrip("\n"), kit_models(delays, used)]
+    return "\n".join(head + lines + cards + [f".ends {subckt or top}"]) + "\n"
 
 
 def to_wrapper(netlist, top):

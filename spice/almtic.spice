@@ -9,10 +9,12 @@
 * The logic, almtic_logic, comes from almtic_logic_cosim.spice (RTL) or from
 * the synthesised netlist, and the deck includes the one it wants.
 .subckt almtic vinp vinn clk ck1 ck2 rst_n
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1 trim_in_0 trim_load
 + code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
 + code2_9 code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
-+ valid1 valid2 vref vdda vssa vccd vssd
++ valid1 valid2
++ dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid dch
++ vref vdda vssa vccd vssd
 
 * ----------------------------------------------------------------------------
 * Sampling switches and trim path
@@ -39,14 +41,18 @@ xch2 top2p top2n
 * SAR logic
 * ----------------------------------------------------------------------------
 
-xlogic clk rst_n ck1 ck2 dec1pb dec1nb dec2pb dec2nb comp_clk1 comp_clk2
+xlogic clk rst_n ck1 ck2
++ trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1 trim_in_0 trim_load
++ dec1pb dec1nb dec2pb dec2nb comp_clk1 comp_clk2
 + dac1_p_8 dac1_p_7 dac1_p_6 dac1_p_5 dac1_p_4 dac1_p_3 dac1_p_2 dac1_p_1 dac1_p_0
 + dac1_n_8 dac1_n_7 dac1_n_6 dac1_n_5 dac1_n_4 dac1_n_3 dac1_n_2 dac1_n_1 dac1_n_0
 + dac2_p_8 dac2_p_7 dac2_p_6 dac2_p_5 dac2_p_4 dac2_p_3 dac2_p_2 dac2_p_1 dac2_p_0
 + dac2_n_8 dac2_n_7 dac2_n_6 dac2_n_5 dac2_n_4 dac2_n_3 dac2_n_2 dac2_n_1 dac2_n_0
 + code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
 + code2_9 code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
-+ valid1 valid2 vccd vssd almtic_logic
++ valid1 valid2 trim5 trim4 trim3 trim2 trim1 trim0
++ dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid dch
++ vccd vssd almtic_logic
 
 * ----------------------------------------------------------------------------
 * Reference decoupling

@@ -61,7 +61,7 @@ def test_code_out_of_range_fails():
 def run(gain1, gain2, offset1=0.3, offset2=-0.3, unused=0.7):
     level_a, level_b = 0.9168, -0.9168
     results, values = [], {"level_a_v": level_a, "level_b_v": level_b}
-    sequences = {1: (("w", 0.1), ("a", level_a), ("b", level_b)), 2: (("a", level_a), ("x", unused), ("b", level_b))}
+    sequences = {1: (("a", level_a), ("x", unused), ("b", level_b)), 2: (("a", level_a), ("b", level_b))}
     for channel, gain, offset, start in ((1, gain1, offset1, 0), (2, gain2, offset2, 50)):
         for index, (level, volts) in enumerate(sequences[channel]):
             code, residue = convert(volts, gain, offset)
@@ -90,8 +90,8 @@ def test_swapped_levels_give_negative_gain_and_fail():
         fine_gain.mismatch_pct(-1.0, 1.0)
 
 
-def test_channel_2_uses_its_first_and_third_results():
-    # the unused middle result of channel 2 must not move the figure
+def test_channel_1_uses_its_first_and_third_results():
+    # the middle result of channel 1 sees the input step and must not move the figure
     assert run(1.0, 1.001)[2] == pytest.approx(0.1, rel=1e-6)
     assert run(1.0, 1.001, unused=-0.5)[2] == pytest.approx(0.1, rel=1e-6)
 
@@ -110,7 +110,7 @@ def offset_run(shift1, shift2, gain1=1.0, gain2=1.002, comparator=0.4):
     """Channels with an input offset of shift LSB, read through offsets()."""
     level_a, level_b = 0.9168, -0.9168
     results, values = [], {"level_a_v": level_a, "level_b_v": level_b}
-    sequences = {1: (("w", 0.1), ("a", level_a), ("b", level_b)), 2: (("a", level_a), ("x", 0.2), ("b", level_b))}
+    sequences = {1: (("a", level_a), ("x", 0.2), ("b", level_b)), 2: (("a", level_a), ("b", level_b))}
     for channel, gain, shift, start in ((1, gain1, shift1, 0), (2, gain2, shift2, 50)):
         for index, (level, volts) in enumerate(sequences[channel]):
             code, residue = convert(volts + shift * LSB, gain, comparator)

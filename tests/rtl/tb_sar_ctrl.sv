@@ -18,7 +18,8 @@ module tb_sar_ctrl;
     real        top_p, top_n;
     real        decision_ns, reset_ns;
     integer     expected, failures = 0, checked = 0, unknowns = 0;
-    integer     switch_errors = 0, stale_errors = 0;
+    integer     switch_errors = 0, stale_errors = 0, glitches = 0;
+    bit         higher_p;
     integer     rises_p [9], rises_n [9], falls_p [9], falls_n [9];
     integer     seed = 7;
 
@@ -32,7 +33,7 @@ module tb_sar_ctrl;
 
     // sampling clock falls 4.7 ns after a rising clk edge, high 25 ns of 100 ns
     initial begin
-        #(6.25 * 4 + 4.7);
+        #(3.125 + 6.25 * 4 + 4.7 - 25.0);
         forever begin
             cks = 1'b1;
             #25.0 cks = 1'b0;
@@ -72,15 +73,28 @@ module tb_sar_ctrl;
         decision_ns = 0.1 + 2.8 * draw() / 1000.0;
         reset_ns = (draw() % 8 == 0) ? 0.01 : 0.01 + 0.49 * draw() / 1000.0;
         // the plates have settled since the last decision
-        if (top_p > top_n)
+        higher_p = top_p > top_n;
+        if (higher_p)
             decision_pb <= #(decision_ns) 1'b0;
         else
             decision_nb <= #(decision_ns) 1'b0;
     end
 
+    // One comparison in four, the output that stayed high glitches low for
+    // 0.5 ns in the clk low phase after the reset, when no bit may take it.
     always @(negedge comp_clk) begin
         decision_pb <= #(reset_ns) 1'b1;
         decision_nb <= #(reset_ns) 1'b1;
+        if (draw() % 4 == 0) begin
+            glitches++;
+            if (higher_p) begin
+                decision_nb <= #1.0 1'b0;
+                decision_nb <= #1.5 1'b1;
+            end else begin
+                decision_pb <= #1.0 1'b0;
+                decision_pb <= #1.5 1'b1;
+            end
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -88,7 +102,7 @@ module tb_sar_ctrl;
     // ------------------------------------------------------------------------
 
     // A bit may move only while the comparator clock is high, the decision
-    // passing straight through its latch, or in the clear of cycle 12.
+    // passing straight through its set gate, or in the clear of cycle 12.
     for (genvar k = 0; k < 9; k++) begin : watch
         always @(posedge dac_p[k]) begin
             rises_p[k]++;
@@ -173,6 +187,7 @@ module tb_sar_ctrl;
         $display("checked = %0d", checked);
         $display("switch_errors = %0d", switch_errors);
         $display("stale_errors = %0d", stale_errors);
+        $display("glitches = %0d", glitches);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", unknowns);
         $finish;

@@ -1,0 +1,211 @@
+# ============================================================================
+# test_model_bench.py   Tests of the model bench's measurements
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_bench as mb  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ----------------------------------------------------------------------------
+# Instant fit
+# ----------------------------------------------------------------------------
+
+def test_fit_recovers_a_known_curve():
+    vctrl = np.array([1.206, 1.282, 1.359, 1.435, 1.512])
+    shift = mb.instant(vctrl, -1500.0, 900.0, 60.0, 0.75)
+    fit = mb.fit_instant(vctrl, shift)
+    assert fit["instant_vth_v"] == pytest.approx(0.75, abs=2e-3)
+    assert fit["instant_rc_ps_v"] == pytest.approx(60.0, rel=0.02)
+    assert fit["instant_ramp_ps_per_v"] == pytest.approx(900.0, rel=0.01)
+    between = np.linspace(1.21, 1.51, 31)
+    model = mb.instant(between, fit["instant_t0_ps"], fit["instant_ramp_ps_per_v"],
+                       fit["instant_rc_ps_v"], fit["instant_vth_v"])
+    assert np.max(np.abs(model - mb.instant(between, -1500.0, 900.0, 60.0, 0.75))) < 0.01
+
+
+def test_fit_keeps_the_sign_of_the_slope():
+    vctrl = np.array([1.2, 1.3, 1.4, 1.5, 1.6])
+    fit = mb.fit_instant(vctrl, -400.0*vctrl)
+    assert fit["instant_ramp_ps_per_v"] < 0
+    assert fit["fit_rms_ps"] < 0.01
+
+
+def test_fit_refuses_repeated_vctrl():
+    with pytest.raises(mb.BenchError):
+        mb.fit_instant([1.36]*5, [0.0, 0.1, 0.2, 0.3, 0.4])
+
+
+# ----------------------------------------------------------------------------
+# Trim DAC table
+# ----------------------------------------------------------------------------
+
+def vctrl_lines(codes):
+    return "".join(f"vctrl {c} 1.36 {1.22 + 0.0044*c:.5f} 1.36 {1.22 + 0.0044*c:.5f}\n" for c in codes)
+
+
+def test_vctrl_table_reads_all_codes(tmp_path):
+    path = tmp_path / "vctrl.txt"
+    path.write_text(vctrl_lines(range(64)))
+    table = mb.read_vctrl(path)
+    assert table[63][1] == pytest.approx(1.22 + 0.0044*63)
+
+
+@pytest.mark.parametrize("text", [vctrl_lines(range(63)),
+                                  vctrl_lines(range(64)) + "vctrl 5 1 2 3 4\n",
+                                  vctrl_lines(range(64)).replace("1.36", "x", 1),
+                                  vctrl_lines(range(64)) + "held 1 2\n"])
+def test_vctrl_table_refuses_bad_input(tmp_path, text):
+    path = tmp_path / "vctrl.txt"
+    path.write_text(text)
+    with pytest.raises(mb.BenchError):
+        mb.read_vctrl(path)
+
+
+def test_vctrl_table_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        mb.read_vctrl(tmp_path / "none.txt")
+
+
+# ----------------------------------------------------------------------------
+# Residual runs
+# ----------------------------------------------------------------------------
+
+# a ramp of 1 V/ns: a sample 1 ps late reads 1 mV higher
+def measure(held):
+    return np.asarray(held)*1e3
+
+
+def residual_lines(code, skew, late_ps, pedestal1=0.002, pedestal2=-0.003):
+    base = -0.24
+    return (f"res {code} {skew} 1 1 {base + pedestal1}\n"
+            f"res {code} {skew} 1 -1 {-base + pedestal1}\n"
+            f"res {code} {skew} 2 1 {base + late_ps*1e-3 + pedestal2}\n"
+            f"res {code} {skew} 2 -1 {-base - late_ps*1e-3 + pedestal2}\n")
+
+
+def test_residual_of_a_late_and_an_early_channel(tmp_path):
+    path = tmp_path / "residual.txt"
+    path.write_text(residual_lines(15, 50, 4.0) + residual_lines(49, -50, -2.5))
+    left = mb.residuals(path, measure)
+    assert left[(15, 50.0)] == pytest.approx(4.0, abs=1e-6)
+    assert left[(49, -50.0)] == pytest.approx(-2.5, abs=1e-6)
+
+
+def test_residual_needs_all_four_ramps(tmp_path):
+    path = tmp_path / "residual.txt"
+    path.write_text("".join(residual_lines(15, 50, 4.0).splitlines(True)[:3]))
+    with pytest.raises(mb.BenchError):
+        mb.residuals(path, measure)
+
+
+def test_residual_refuses_garbled_lines(tmp_path):
+    path = tmp_path / "residual.txt"
+    path.write_text(residual_lines(15, 50, 4.0).replace("-0.238", "nonsense"))
+    with pytest.raises(mb.BenchError):
+        mb.residuals(path, measure)
+
+
+# ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+def test_agreement_takes_the_largest_difference_either_way():
+    model = np.zeros(64)
+    transistor = np.zeros(64)
+    transistor[3], transistor[40] = 1.5, -2.5
+    assert mb.agreement(model, transistor) == pytest.approx(2.5)
+    transistor[3], transistor[40] = -2.5, 1.5
+    assert mb.agreement(model, transistor) == pytest.approx(2.5)
+
+
+def test_agreement_needs_64_codes():
+    with pytest.raises(mb.BenchError):
+        mb.agreement(np.zeros(63), np.zeros(63))
+
+
+# ----------------------------------------------------------------------------
+# Channel gain and offset
+# ----------------------------------------------------------------------------
+
+def gain_values(level_a, level_b):
+    return {"inp_a": 0.6 + level_a/2, "inn_a": 0.6 - level_a/2,
+            "inp_b": 0.6 + level_b/2, "inn_b": 0.6 - level_b/2}
+
+
+def test_channel_gain_and_offset_of_a_known_channel():
+    lsb = mb.fine_gain.LSB
+    gain, offset = 0.97/lsb, 3.25
+    values = gain_values(0.9, -0.9)
+    fine = {level: 511 + offset + gain*v for level, v in (("a", 0.9), ("b", -0.9))}
+    results = []
+    for index, level in enumerate("ab"):
+        code = int(fine[level]) & ~1
+        values[f"top1p_{level}"] = (fine[level] - code)*lsb
+        values[f"top1n_{level}"] = 0.0
+        results.append((1e-7*(index + 1), 1, code))
+    found_gain, found_offset = mb.channel_gain(results, values)
+    assert found_gain == pytest.approx(gain, rel=1e-9)
+    assert found_offset == pytest.approx(offset, abs=1e-6)
+
+
+def test_channel_gain_needs_two_results():
+    with pytest.raises(mb.BenchError):
+        mb.channel_gain([(1e-7, 1, 512), (2e-7, 2, 100)], gain_values(0.9, -0.9))
+
+
+# ----------------------------------------------------------------------------
+# Deck composition and parameter file
+# ----------------------------------------------------------------------------
+
+def test_compose_renames_extracted_nets_and_replaces_once(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.csparam code = -1\nlet g = v(xsampler.xs2p.g)\n.include $ROOT/x\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sampler a b\nX0 a xs1p_g b b nfet\n.ends\n")
+    path = mb.compose("deck.sp", str(tmp_path / "run"), "/h.spice", str(cells), str(tmp_path),
+                      [(".csparam code = -1", ".csparam code = 17")])
+    text = open(path).read()
+    assert text.splitlines()[:3] == ["title", ".include /h.spice", f".include {cells}"]
+    assert ".csparam code = 17" in text
+    assert "v(xsampler.xs2p_g)" in text
+    assert f".include {tmp_path}/x" in text
+    with pytest.raises(mb.BenchError):
+        mb.compose("deck.sp", str(tmp_path / "run"), "/h.spice", str(cells), str(tmp_path),
+                   [(".csparam other = -1", "")])
+
+
+def test_compose_keeps_schematic_names(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nlet g = v(xsampler.xs2p.g)\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sampler a b\nxs1p a b bootsw\n.ends\n")
+    path = mb.compose("deck.sp", str(tmp_path / "run"), "/h.spice", str(cells), str(tmp_path))
+    assert "v(xsampler.xs2p.g)" in open(path).read()
+
+
+def test_parameter_file_lists_every_name(tmp_path):
+    values = {name: 1.0 for name in mb.PARAMETERS}
+    path = tmp_path / "model.params"
+    mb.write_params(path, values, [1.2 + 0.004*c for c in range(64)], "tt")
+    names = [line.split()[0] for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert names[:len(mb.PARAMETERS)] == mb.PARAMETERS
+    assert names[-1] == "vctrl2_v_63" and len(names) == len(mb.PARAMETERS) + 64
+    del values["noise_v_rms"]
+    with pytest.raises(mb.BenchError):
+        mb.write_params(path, values, [1.2]*64, "tt")
+
+
+def test_search_output_must_be_complete(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb, "vvp", lambda *args: "code = 17\nstatus = ok\n")
+    with pytest.raises(mb.BenchError):
+        mb.search("search.vvp", "model.params", 50.0, str(tmp_path))
+    monkeypatch.setattr(mb, "vvp", lambda *args: "code = 17\nstatus = ok\nshift_ps = -1.25\n")
+    assert mb.search("search.vvp", "model.params", 50.0, str(tmp_path)) == (17, "ok", -1.25)
