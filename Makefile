@@ -131,7 +131,7 @@ routed:
 
 test: unit logic routine signoff pending
 
-unit: setup rtl gates
+unit: setup rtl synth gates
 	$(PYTHON) -m pytest -q tests
 
 logic: $(BUILD)/rtl/tb_sar_ctrl.vvp
