@@ -55,6 +55,16 @@ xdut vinp vinn clk ck1 ck2 rst_n
 + vref vdda vssa vccd vssd almtic
 
 * ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
+* One mismatch sample's operating point came out of gmin stepping with a
+* comparator's output latch between its states, and its first conversion was
+* wrong. The latches are steered to a rest state here.
+.nodeset v(xdut.xch1.outp)={vdd} v(xdut.xch1.outn)=0
+.nodeset v(xdut.xch2.outp)={vdd} v(xdut.xch2.outn)=0
+
+* ----------------------------------------------------------------------------
 * Output pin loads, 20 fF each
 * ----------------------------------------------------------------------------
 

@@ -59,22 +59,23 @@ built yet, the part is named, and the case stands in ``signoff/pending``.
      - high
      - The model composes the sampling instant against Vctrl (five sampler
        runs, ramp term plus RC term) with Vctrl against code, at one corner.
-     - model_agreement at every corner, with the model (not built yet).
+     - model_agreement at every corner (model bench).
    * - 5
      - With 3.3 ps steps and +50 ps skew a sign-only search ends one code
        short, 2.8 ps off, and up to 6.5 ps with the model error.
      - high
      - After the sixth bit F is measured at c and c + 1 and the smaller
        magnitude is kept.
-     - residual_plus50 and residual_minus50, and a routine test with the zero
-       crossing at 0.1 and 0.9 of a code (production routine, not built yet).
+     - residual_plus50 and residual_minus50 at every corner (model bench),
+       and the routine cases with the zero crossing at 0.1 and 0.9 of a code
+       (make routine).
    * - 6
      - Over 16384 samples the two sums of F differ by one term, a bias of up
        to 3.6 ps at zero skew depending on the start phase.
      - high
      - Circular products over the coherent block.
-     - A routine test at zero skew over several start phases, bias within
-       0.3 ps (production routine, not built yet).
+     - The routine case at zero skew over 16 start phases, bias within
+       0.3 ps (make routine).
    * - 7
      - Returning the bottom plates through the closed switch drives a top
        plate toward 2.2 V, draws 1.62 pC from vref and kicks the shared input
@@ -84,17 +85,18 @@ built yet, the part is named, and the case stands in ``signoff/pending``.
        switch is still open.
      - The full bench prints the highest top-plate voltage (1.112 V at tt)
        and the vref ripple at the comparator clock edges of both channels.
-       The RTL bench checks the codes on an ideal array. A check of the
-       reset edge itself comes with the logic bench around the model (not
-       built yet).
+       The RTL bench checks the codes on an ideal array, and the logic bench
+       around the model checks every DAC bit on each side of the falling
+       edge of cycle 12. At the slow corner the routed clear arrives after
+       the switch closes (signoff/pending, cycle12_clear_late).
    * - 8
      - With the tester's source off, or at the aliased tone, the tone check
        passes and the search returns a random code or runs to a rail.
      - medium
      - Code RMS within 3 dB of the tone, lag-one correlation within 0.05,
        tone below fs/2, a search ending at code 0 or 63 reported.
-     - Routine tests with DC, a tone near fs/2, no tone, the aliased tone and
-       a skew beyond range (production routine, not built yet).
+     - Routine cases with DC, a tone near fs/2, no tone, the aliased tone and
+       a skew beyond range (make routine).
    * - 9
      - The CPU budget summed 163 CPU-minutes before faults, builds and
        layout checks, over 28 minutes on 8 cores.
@@ -129,11 +131,10 @@ was checked against the design as built, and the table gives the outcome.
        through latches (finding 14). The power bench measures the
        transistor delays at tt (0.11 ns to the comparator clock, 0.58 ns
        from a decision to its DAC switch). The comparator and DAC paths are
-       to be constrained in the flow, with its routed delays in place of the
-       Liberty ones.
+       constrained in the flow, and its routed delays replace the Liberty
+       ones (flow/routed_delays.toml).
      - full bench at each corner, power bench (clk_to_comp_clk_s,
-       decision_to_dac_s). The flow constraints come with the OpenROAD flow
-       (not built yet).
+       decision_to_dac_s), and the flow's slack rows.
    * - 11
      - A search block that starts on a channel 2 result pairs the lags as T
        and 3T, so F takes the wrong sign and the search ends 50 ps off with
@@ -142,7 +143,8 @@ was checked against the design as built, and the table gives the outcome.
      - Every block starts on a channel 1 result and pairs it with the
        channel 2 result that follows. The routine is tested with code
        changes and capture starts at both channel phases.
-     - Production routine (not built yet).
+     - The routine case of both capture and code-change phases (make
+       routine).
    * - 12
      - The fine code added the residue to the full 10-bit code, so the last
        decision was counted twice. Two channels with equal gain and
@@ -182,26 +184,28 @@ the following table.
        buffer inputs in trimdac.spice. Channel 1 then follows the code and
        channel 2 sits at tap 32, so the search runs to a rail. The model
        bench prints the residual also when the search reports out of range.
-     - The fault entry aimed at residual_plus50, which comes with the model
-       bench (not built yet, pending key fault_trim_buffer_inputs).
+     - The fault entry aimed at residual_plus50 (model bench): the search
+       ends out of range at code 0 and 133.8 ps of skew is left at tt.
    * - 14
      - With each decision held in a falling-edge flip-flop, the bit loop at
        ss, 1.6 V and a 5% derate is 6.78 ns (clock gate 0.29 ns, comparator
        2.4 ns, enable and setup 0.84 ns, flip-flop and driver 1.25 ns, DAC
        2.0 ns) against the 6.25 ns period.
      - high
-     - Each decision passes a latch (sky130_fd_sc_hd dlrtp_1) that its own
-       clock gate opens in the cycle of its comparison. The latch takes the
+     - Each decision sets a store of three NAND gates that its own clock
+       gate opens in the cycle of its comparison. The store takes the
        comparator's decision outputs, which are both high in reset, so a DAC
-       bit moves once, when its decision is made. The flip-flops only count
-       cycles and hold the result. Each converter run carries the Liberty
-       delays of its own corner.
+       bit moves once, when its decision is made. A kit latch needed
+       1.09 ns from D to Q at ss and missed the budget (doc/failures.rst
+       11.3). The flip-flops only count cycles and hold the result. Each
+       converter run carries the routed delays of its own corner.
      - The RTL bench gives the comparator random decision delays of 0.1 to
        2.9 ns and, one comparison in eight, a reset only 10 ps after its
        clock falls. It checks every code, one rise for each weight while the
        comparator clock is high, and the plates back on vref after cycle 12.
-       sndr_corners runs with the delays of each corner. The flow's slack
-       rows come with the OpenROAD flow (not built yet).
+       sndr_corners runs with the routed delays of each corner, and the
+       flow's slack rows time the routed logic at the slow and fast
+       corners.
    * - 15
      - The sign-off run runs the faults last, one core each. On two cores
        the model fault alone reruns the model bench at three corners on one
@@ -214,5 +218,6 @@ the following table.
      - The CPU time of each bench and of the whole run, recorded at every
        landing. The two faults of this release, exchanged tap-mux selects
        (the trim DAC's DC bench, 11 s in the sign-off run) and a missing via
-       in the sampler (its LVS, 6 s), are short. The whole CI run took 158
-       CPU-minutes.
+       in the sampler (its LVS, 6 s), are short, the bit-store fault reruns
+       the logic bench (under a minute), and the trim-buffer fault reruns
+       the model bench at three corners (about 15 CPU-minutes on one core).

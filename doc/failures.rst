@@ -607,3 +607,26 @@ the clock tree (0.7 ns), the falling-edge flip-flop (0.86 ns), the clear
 buffer (0.44 ns) and the store (0.47 ns). Every SNDR row is met with the
 routed delays, but at the slow corner the bottom plates return through the
 closed switch for the first nanosecond of track, and this is not fixed.
+
+11.6 A store kept a glitch of the losing decision
+-------------------------------------------------
+
+With the set-reset stores the 30-seed gain run of the sign-off gave three
+samples over the 0.15% limit (0.22%, 0.27% and 99.8%, gain bench, tt,
+extracted sampler, schematic mismatch), where the D latches had given
+0.047% at worst. In two of them one conversion read 2 LSB off in its fine
+code: a decision near metastability pulled both comparator outputs low for a
+moment, both stores of bit 1 set, and the code held a weight that the DAC
+did not. A latch follows its input to the end and had passed such a glitch
+by. Each side's set gate now takes the other side's held bit as a third
+input, so a bit moves one side at most and the code always matches the DAC.
+The same 30 seeds then left one sample over the limit (below).
+
+11.7 The first conversion after a metastable operating point
+------------------------------------------------------------
+
+In the third sample dynamic gmin stepping failed, true gmin stepping ended
+with a comparator's output latch between its states, and the first
+conversion of channel 1 read 513 instead of 947 (99.8% mismatch). The
+converter fixture now sets nodesets on both comparators' output latches, and
+that sample converges by dynamic gmin stepping and reads 0.001%.

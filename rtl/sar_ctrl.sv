@@ -125,11 +125,20 @@ module sar_ctrl (
             .X (enable)
         );
 
+        // A decision near metastability can pull both comparator outputs
+        // low for a moment, and a store keeps whatever sets it. Each side's
+        // set is therefore blocked once the other side holds its bit, so a
+        // bit moves one side at most, and the code always matches the DAC.
+        logic free_p;
+        logic free_n;
+
         sar_bit store_p (
             .higher  (higher_p),
             .enable  (enable),
+            .free    (free_p),
             .clear_n (clear_n),
-            .held    (bit_p[b])
+            .held    (bit_p[b]),
+            .held_n  (free_n)
         );
 
         // the last decision moves no capacitor
@@ -137,9 +146,15 @@ module sar_ctrl (
             sar_bit store_n (
                 .higher  (higher_n),
                 .enable  (enable),
+                .free    (free_n),
                 .clear_n (clear_n),
-                .held    (bit_n[b])
+                .held    (bit_n[b]),
+                .held_n  (free_p)
             );
+        end else begin : side_n
+            // no other side: the clear blocks the set, as it never overlaps
+            // an enable
+            assign free_p = clear_n;
         end
     end
 
@@ -170,19 +185,21 @@ endmodule
 module sar_bit (
     input  logic higher,
     input  logic enable,
+    input  logic free,
     input  logic clear_n,
-    output logic held
+    output logic held,
+    output logic held_n
 );
 
     logic set_n;
-    logic held_n;
 
     // The set must last until held_n has fallen, because the comparator's
     // reset or the enable's fall ends it. The flow checks that a decision
     // reaches the set gate early enough for that.
-    sky130_fd_sc_hd__nand2_1 set_gate (
+    sky130_fd_sc_hd__nand3_1 set_gate (
         .A (higher),
         .B (enable),
+        .C (free),
         .Y (set_n)
     );
 

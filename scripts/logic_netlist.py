@@ -37,6 +37,7 @@ KIT_FORMS = {
     "clkbuf":        ("d_buffer", ("A",), "X"),
     "clkdlybuf4s50": ("d_buffer", ("A",), "X"),
     "nand2":         ("d_nand", ("A", "B"), "Y"),
+    "nand3":         ("d_nand", ("A", "B", "C"), "Y"),
     "dlclkp":        ("d_and", ("CLK", "GATE"), "GCLK"),
 }
 

@@ -45,7 +45,13 @@ def compose(deck, folder, header, netlist, root, replace=()):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(root, deck)) as stream:
         lines = stream.read().split("\n")
-    body = "\n".join(lines[1:]).replace("$ROOT", root)
+    body = "\n".join(lines[1:])
+
+    # the bench's own fixtures go in whole, so that their probes are renamed too
+    def fixture(match):
+        with open(os.path.join(root, "bench", match.group(1))) as stream:
+            return stream.read()
+    body = re.sub(r"(?m)^\.include \$ROOT/bench/(\S+)$", fixture, body).replace("$ROOT", root)
     # the extracted sampler names its inner nets with an underscore
     with open(netlist) as stream:
         sampler = re.search(r"(?ms)^\.subckt sampler\b.*?^\.ends", stream.read())
@@ -60,7 +66,8 @@ def compose(deck, folder, header, netlist, root, replace=()):
     with open(path, "w") as stream:
         stream.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        stream.write("set num_threads=1\n")
+        stream.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                     "set ngbehavior=hsa\n")
     return path
 
 

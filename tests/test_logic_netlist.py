@@ -136,7 +136,7 @@ def test_any_drive_strength_of_a_known_family():
     assert model(text, "logic_dlclkp_2_port")["rise_delay"] == pytest.approx(425.0)
 
 
-@pytest.mark.parametrize("cell, kind", [("$abc$1", "$_MUX_"), ("drive_gate", "sky130_fd_sc_hd__nand3_4"),
+@pytest.mark.parametrize("cell, kind", [("$abc$1", "$_MUX_"), ("drive_gate", "sky130_fd_sc_hd__nor3_4"),
                                         ("hold_gate", "sky130_fd_sc_hd__nand2b_1"),
                                         ("bit_gate", "sky130_fd_sc_hd__dlrtp_1")])
 def test_unknown_cell_fails(cell, kind):

@@ -167,7 +167,10 @@ def test_channel_gain_needs_two_results():
 
 def test_compose_renames_extracted_nets_and_replaces_once(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.csparam code = -1\nlet g = v(xsampler.xs2p.g)\n.include $ROOT/x\n")
+    deck.write_text("title\n.csparam code = -1\nlet g = v(xsampler.xs2p.g)\n.include $ROOT/x\n"
+                    ".include $ROOT/bench/fixture.spice\n")
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "fixture.spice").write_text(".nodeset v(xsampler.xs1n.cb)=0\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt sampler a b\nX0 a xs1p_g b b nfet\n.ends\n")
     path = mb.compose("deck.sp", str(tmp_path / "run"), "/h.spice", str(cells), str(tmp_path),
@@ -176,6 +179,7 @@ def test_compose_renames_extracted_nets_and_replaces_once(tmp_path):
     assert text.splitlines()[:3] == ["title", ".include /h.spice", f".include {cells}"]
     assert ".csparam code = 17" in text
     assert "v(xsampler.xs2p_g)" in text
+    assert ".nodeset v(xsampler.xs1n_cb)=0" in text and "fixture.spice" not in text
     assert f".include {tmp_path}/x" in text
     with pytest.raises(mb.BenchError):
         mb.compose("deck.sp", str(tmp_path / "run"), "/h.spice", str(cells), str(tmp_path),
