@@ -107,7 +107,217 @@ channel gain of the gain bench, 475 LSB/V at tt).
 3 Electrical characteristics
 ============================
 
-@TABLE@
+The characteristics are those of the sign-off run of this release
+(``signoff run signoff/almtic.toml`` in a clean clone) at tt (1.8 V, 27 C),
+ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C),
+with the trim rows at -40 C and 85 C at each corner. Extracted means that
+the sampler is simulated from its Magic extraction and the other blocks from
+their schematics with junction areas and estimated wire loads. Model means
+the real-number model with the parameters that the model bench took from
+block runs at that corner. They are given in the following table, with the
+corner or point of each extreme.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 9 14 7 12
+
+   * - Parameter
+     - Conditions
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - View, bench
+   * - Resolution
+     -
+     -
+     - 10
+     -
+     - bit
+     -
+   * - Conversion rate
+     - two channels of 10 MS/s
+     -
+     - 20
+     -
+     - MS/s
+     -
+   * - SNDR
+     - 64-sample coherent sine, 9.69 MHz, -1 dBFS, code 32, thermal noise
+       added from .noise
+     - 50.71 (ff_hot), below the 52 dB limit
+     - 56.62
+     - 56.62 (tt)
+     - dB
+     - extracted, full
+   * - SNDR, 256 samples
+     - as above, bin 124
+     -
+     - 57.90
+     -
+     - dB
+     - extracted, make full256, earlier store design (section 6)
+   * - Power, all supplies and vref
+     - logic as the kit's transistors
+     -
+     - 0.730
+     -
+     - mW
+     - extracted, power
+   * - Comparator offset sigma
+     - 30 seeds, input common mode 0.03 V
+     -
+     - 2.77
+     -
+     - mV
+     - schematic mismatch, comp
+   * - Channel gain mismatch
+     - 30 seeds, magnitude
+     - 0.000
+     -
+     - 0.113
+     - %
+     - extracted, schematic mismatch, gain
+   * - Channel 2 shift, earliest
+     - codes 0 to 63
+     - -114.6 (ss_cold, 85 C)
+     - -83.1
+     - -64.3 (ff_hot, -40 C)
+     - ps
+     - extracted, trim
+   * - Channel 2 shift, latest
+     - codes 0 to 63
+     - 65.7 (ff_hot, -40 C)
+     - 96.4
+     - 112.2 (ss_cold, 85 C)
+     - ps
+     - extracted, trim
+   * - Trim step
+     - adjacent codes
+     - 1.99 (ff_hot, -40 C)
+     - 2.47 to 3.36
+     - 3.66 (tt, 85 C)
+     - ps
+     - extracted, trim
+   * - Channel 2 shift at code 32
+     - against channel 1
+     -
+     - -0.08
+     -
+     - ps
+     - extracted, trim
+   * - Switch gate-source voltage
+     - any code, full-scale input
+     - 1.358 (ss_cold)
+     - 1.403
+     - 1.464 (ff_hot)
+     - V
+     - extracted, trim
+   * - Skew left after the search
+     - bench skew +50 ps on ck2
+     - -0.63 (ss_cold)
+     - 1.68
+     - 1.79 (ff_hot)
+     - ps
+     - search on the model, extracted trim path, model
+   * - Skew left after the search
+     - bench skew -50 ps on ck2
+     - -0.66 (ff_hot)
+     - 0.25
+     - 0.81 (ss_cold)
+     - ps
+     - as above
+   * - Interleaving image after trim
+     - 9.7 MHz, -1 dBFS, 0.15% gain mismatch, larger skew left
+     - -62.80 (ss_cold)
+     - -62.74
+     - -62.34 (ff_hot)
+     - dBc
+     - model
+   * - Model against transistors
+     - largest shift difference, 64 codes
+     - 0.81 (ss_cold)
+     - 0.85
+     - 1.09 (ff_hot)
+     - ps
+     - model and extracted, model
+   * - Vctrl buffer phase margin
+     - worst of both loops, hold and track, codes 0 and 63
+     - 57.9 (ff_hot)
+     - 61.4
+     - 62.1 (ss_cold)
+     - deg
+     - extracted sampler as load, fvf
+   * - Vctrl start-up
+     - to 0.5 mV after the supply ramp
+     - 1.14 (tt)
+     - 1.14
+     - 1.60 (ss_cold)
+     - us
+     - extracted sampler as load, startup
+   * - Vctrl step
+     - trim DAC alone, smallest
+     - 4.05 (ss_cold)
+     - 4.28
+     - 4.52 (ff_hot)
+     - mV
+     - schematic, trimdc
+   * - Routed logic setup slack
+     - slow and fast Liberty corners, 5% derate
+     - +0.0005 (slow)
+     -
+     - +0.184 (fast)
+     - ns
+     - routed, flow
+   * - Routed logic hold slack
+     - as above
+     - +0.315 (fast)
+     -
+     - +0.930 (slow)
+     - ns
+     - routed, flow
+
+The logic bench around the model compared every code, strobe, stream word,
+trim register value and cycle-12 clear of 4096 conversions a channel with
+no failure, and no output was unknown after reset. The routed logic has no
+router or DRC violation.
+
+The noise added in the SNDR runs is 47.5 uV a side from the sampler and
+178.6 uV differential from the comparator, estimates of .noise at tt,
+because ngspice has no periodic noise analysis.
+
+
+3.1 Records outside CI
+----------------------
+
+These runs are too long for CI and are make targets. Each was run once.
+
+A 256-sample record of the full bench at tt (``make full256``, extracted,
+tone in bin 124) gave 57.90 dB SNDR. It ran on the set-reset stores before
+the blocking input of section 6 was added and was not run again on this
+release. Its spectrum is shown below.
+
+.. image:: plots/spectrum_256.png
+
+Over 30 mismatch seeds at tt (``make skew32``, extracted, schematic
+mismatch) channel 2 samples -22.9 to +30.0 ps from channel 1 at code 32,
+10.9 ps sigma (section 6).
+
+The model's records use the parameters that the sign-off's model bench took
+at tt, and they are the model's, not the transistors'. The model has an
+ideal quantiser with the gain, offset and noise of the block runs and no
+DAC mismatch, so its code density (``make density``, 2^20 samples) shows
+only noise: DNL -0.046 to +0.041 LSB, INL -0.029 to +0.028 LSB, no missing
+code, as shown below.
+
+.. image:: plots/model_density.png
+
+The routine on the model at a +50 ps bench skew chose code 14, leaving
+1.17 ps in the model, and a 16384-sample record there (``make
+model_spectrum``, 9.70 MHz, -1 dBFS) gives 60.55 dB SNDR, 84.0 dB SFDR and an
+image of -89.2 dBc. The spectrum is shown below.
+
+.. image:: plots/model_spectrum.png
 
 4 Conversion timing
 ===================
@@ -216,9 +426,91 @@ the following table.
      - no_stream
      - the stream stopped for over 10 us or lost a word
 
-@TRIMRESULTS@
+The routine was run on the model at every corner by the model bench, and
+the code it chose was then simulated on the transistor trim path with the
+same bench skew on ck2 through its 50 Ohm source. The codes and the skew
+left are given in the following table (sign-off, bench model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 16 18
+
+   * - Corner
+     - Code at +50 ps
+     - Skew left
+     - Code at -50 ps
+     - Skew left
+     - Model error
+   * - tt
+     - 14
+     - 1.68 ps
+     - 49
+     - 0.25 ps
+     - 0.85 ps
+   * - ss_cold
+     - 15
+     - -0.63 ps
+     - 49
+     - 0.81 ps
+     - 0.81 ps
+   * - ff_hot
+     - 14
+     - 1.79 ps
+     - 49
+     - -0.66 ps
+     - 1.09 ps
+
+The model against the transistors at tt is shown below.
+
+.. image:: plots/model_tt.png
+
+The trim curves of the extracted sampler at every corner and temperature
+are shown below (sign-off, bench trim).
+
+.. image:: plots/trim_curves.png
+
 
 6 Limits still open
 ===================
 
-@OPEN@
+The SNDR row at ff_hot is missed in the sign-off run of this release:
+50.71 dB against 52 dB. Each DAC bit is held by a set-reset store of three
+NAND gates, because no kit latch passes a decision to its DAC driver within
+the 1.2 ns of the bit loop at the slow corner (1.35 ns at best). A decision
+near metastability can pull both comparator outputs low for a moment, and a
+store keeps what sets it. Each side's set gate therefore takes the other
+side's held bit as a third input, so that a bit moves one side at most. That
+cured the gain runs, but at ff_hot the losing output still crosses first now
+and then, and two of the 64 samples came out 4 to 5 LSB high. The store must
+take its decision only once the comparator has resolved it, and this is not
+done yet. Every other limit is met at every corner, apart from the stretch
+image row, which asks for -66 dBc at a gain mismatch of 0.15%. That
+mismatch alone leaves -62.5 dBc, so the row needs a smaller mismatch and
+gates nothing.
+
+The following budgets of the design plan are not met, and each stands in
+``signoff/pending``:
+
+- The random skew of channel 2 against channel 1 at code 32 is 10.9 ps
+  sigma over 30 mismatch seeds (make skew32, extracted sampler, schematic
+  mismatch, -22.9 to +30.0 ps) against a plan budget of 10 ps for 3 sigma.
+  The difference of the two Vctrl lines explains about 2.5 ps, and the rest
+  is the switches' own mismatch. On a part with more than about 10 ps of
+  random skew the trim range cannot take out a 50 ps bench skew of the wrong
+  sign to within 6 ps. This is the main open item of the design.
+- At the slow Liberty corner the cycle-12 clear reaches the DAC 0.85 to
+  0.98 ns after the sampling clock rises (routed logic, ss_n40C_1v60), so the
+  bottom plates return through the closed switch for the first nanosecond of
+  track. The SNDR rows are met with the routed delays at every corner.
+- The trim step varies by up to 36% over the codes at tt against 10%, and
+  its mean runs from 2.06 ps (ff_hot, -40 C) to 3.60 ps (ss_cold, 85 C)
+  against a 20% band around tt. The trim rows hold regardless.
+- The RC share of the trim sensitivity at code 0 reaches 0.40 at ss_cold,
+  -40 C against 0.25, the Vctrl error at the sampling instant 1.91 mV at
+  ss_cold against 0.3 mV, and the vref ripple at the comparator clock edges
+  2.5 to 5.8 mV against 1.1 mV (full bench).
+- The conversion error beyond quantisation is about 0.36 LSB rms at tt
+  against 0.2 LSB (from the DAC steps' dependence on the switching plate's
+  voltage), so the 64-sample SNDR at tt (56.62 dB) stays below the 58 dB
+  aim.
+

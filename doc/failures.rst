@@ -630,3 +630,19 @@ with a comparator's output latch between its states, and the first
 conversion of channel 1 read 513 instead of 947 (99.8% mismatch). The
 converter fixture now sets nodesets on both comparators' output latches, and
 that sample converges by dynamic gmin stepping and reads 0.001%.
+
+11.8 The blocking input cost the SNDR row at ff_hot
+---------------------------------------------------
+
+With each store blocked by the other side's bit and the nodesets in place,
+the 30-seed gain run passed (0.113% at worst), but the sign-off's full bench
+gave 50.71 dB at ff_hot against 52 dB (56.62 dB at tt, 56.05 dB at ss_cold).
+Two of its 64 samples came out 4.2 and 5.5 LSB high: a bit-2 decision was
+taken by the losing output, which crossed first, and the blocking input then
+kept the winner out. At ff_hot the enable delay is only 0.3 ns, so the set
+gate opens while the comparator outputs still fall together. Without the
+blocking input both sides of such a bit set, which the gain runs showed as
+2 LSB errors. The store must not take a decision before the comparator has
+resolved it, for example by opening its set gate later at the fast corner or
+by taking the decision from a signal that only moves once it is resolved.
+This is not fixed in this release.
