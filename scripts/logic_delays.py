@@ -220,6 +220,18 @@ def merge(delays, routed):
     return sorted({model for models in routed.values() for model in models})
 
 
+def corner_tables(delays, sources):
+    """TOML lines of one table a corner, a model a line."""
+    lines = []
+    for corner, models in delays.items():
+        lines += [f"[{corner}]", f'liberty = "{sources[corner]}"', ""]
+        for model, values in models.items():
+            fields = ", ".join(f"{key} = {value}" for key, value in values.items())
+            lines.append(f"{model:<15} = {{{fields}}}")
+        lines.append("")
+    return lines
+
+
 def write(delays, sources, path, routed_names=(), routed_path=None):
     lines = ["# " + "=" * 76,
              f"# {os.path.basename(path)}   XSPICE logic delays per corner",
@@ -231,14 +243,7 @@ def write(delays, sources, path, routed_names=(), routed_path=None):
         note = f"The models {', '.join(routed_names)} are those of the routed design, from {routed_path}."
         lines += ["# " + line for line in textwrap.wrap(note, 74)]
     lines.append("")
-    for corner, models in delays.items():
-        lines.append(f"[{corner}]")
-        lines.append(f'liberty = "{sources[corner]}"')
-        lines.append("")
-        for model, values in models.items():
-            fields = ", ".join(f"{key} = {value}" for key, value in values.items())
-            lines.append(f"{model:<15} = {{{fields}}}")
-        lines.append("")
+    lines += corner_tables(delays, sources)
     with open(path, "w") as stream:
         stream.write("\n".join(lines))
 
