@@ -14,6 +14,11 @@ CELL_V   := $(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
+# Sign-off runs at most four simulations at once. With eight at once on an
+# eight-core machine each run took up to a third more CPU time (a trim point
+# 3.5 CPU-minutes alone, 4.7 in such a run), and CI has 180 CPU-minutes.
+JOBS     := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL      := rtl/sar_ctrl.sv rtl/almtic_logic.sv
@@ -145,7 +150,7 @@ $(BUILD)/rtl/tb_sar_ctrl.vvp: tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 
 signoff: setup netlists layout rtl synth gates
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; done; exit $$status
+	    signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

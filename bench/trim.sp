@@ -38,6 +38,10 @@ xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
 .csparam residual_code_b = -1
 .csparam residual_skew_b = 0
 
+* Ron, top-plate capacitance and Vgs at three codes, which the model bench
+* does not read and turns off
+.csparam ron_runs = 1
+
 .control
 op
 let am1 = v(xtrim.xbuf1.am)
@@ -187,35 +191,37 @@ end
 * floating top plate from 30 to 40 ns (capacitance) and then drives the
 * tracking switch from 60 to 70 ns (Ron). The time grid moves to the clock
 * rise at 51 ns: without it, Vgs in track read 2 mV low and Ron 0.7% high.
-alter vck2src pulse = [ 0 $&logic 51n 100p 100p 24.9n 100n ]
-alter vinpsrc pwl = [ 0 $&mid 1 $&mid ]
-alter vinnsrc pwl = [ 0 $&mid 1 $&mid ]
-alter vgrid pwl = [ 0 0 51n 1m 51.1n 0 51.2n 1m 51.3n 0 51.4n 1m 51.5n 0 51.6n 1m 51.7n 0 51.8n 1m 51.9n 0 52n 1m 53n 0 54n 1m 55n 0 ]
-alter iprobe pwl = [ 0 0 30n 0 30.1n 20u 40n 20u 40.1n 0 60n 0 60.1n 20u 70n 20u 70.1n 0 1 0 ]
-foreach code 0 32 63
-  let rest = $code
-  let bit = 0
-  while bit < 6
-    let level = logic*(rest % 2)
-    alter vtrim$&bit dc = $&level
-    let rest = floor(rest/2)
-    let bit = bit + 1
+if ron_runs > 0
+  alter vck2src pulse = [ 0 $&logic 51n 100p 100p 24.9n 100n ]
+  alter vinpsrc pwl = [ 0 $&mid 1 $&mid ]
+  alter vinnsrc pwl = [ 0 $&mid 1 $&mid ]
+  alter vgrid pwl = [ 0 0 51n 1m 51.1n 0 51.2n 1m 51.3n 0 51.4n 1m 51.5n 0 51.6n 1m 51.7n 0 51.8n 1m 51.9n 0 52n 1m 53n 0 54n 1m 55n 0 ]
+  alter iprobe pwl = [ 0 0 30n 0 30.1n 20u 40n 20u 40.1n 0 60n 0 60.1n 20u 70n 20u 70.1n 0 1 0 ]
+  foreach code 0 32 63
+    let rest = $code
+    let bit = 0
+    while bit < 6
+      let level = logic*(rest % 2)
+      alter vtrim$&bit dc = $&level
+      let rest = floor(rest/2)
+      let bit = bit + 1
+    end
+    tran 0.1n 72n 0 $&tmax
+    meas tran ca find v(top2p) at=29.9n
+    meas tran cb find v(top2p) at=40.5n
+    meas tran ra find v(top2p) at=59.9n
+    meas tran rb find v(top2p) at=69.9n
+    meas tran ia find v(vinp) at=59.9n
+    meas tran ib find v(vinp) at=69.9n
+    meas tran gate find v(xsampler.xs2p.g) at=59.9n
+    meas tran vin find v(vinp) at=59.9n
+    meas tran vc2 find v(vctrl2) at=59.9n
+    let ctop = 20u*10n/(cb - ca)
+    let ron = ((rb - ib) - (ra - ia))/20u
+    let vgs = gate - vin
+    echo "ron $code $&ron $&vgs $&vc2 $&ctop" >> held.txt
+    destroy all
   end
-  tran 0.1n 72n 0 $&tmax
-  meas tran ca find v(top2p) at=29.9n
-  meas tran cb find v(top2p) at=40.5n
-  meas tran ra find v(top2p) at=59.9n
-  meas tran rb find v(top2p) at=69.9n
-  meas tran ia find v(vinp) at=59.9n
-  meas tran ib find v(vinp) at=69.9n
-  meas tran gate find v(xsampler.xs2p.g) at=59.9n
-  meas tran vin find v(vinp) at=59.9n
-  meas tran vc2 find v(vctrl2) at=59.9n
-  let ctop = 20u*10n/(cb - ca)
-  let ron = ((rb - ib) - (ra - ia))/20u
-  let vgs = gate - vin
-  echo "ron $code $&ron $&vgs $&vc2 $&ctop" >> held.txt
-  destroy all
 end
 
 * ----------------------------------------------------------------------------

@@ -645,4 +645,28 @@ blocking input both sides of such a bit set, which the gain runs showed as
 2 LSB errors. The store must not take a decision before the comparator has
 resolved it, for example by opening its set gate later at the fast corner or
 by taking the decision from a signal that only moves once it is resolved.
-This is not fixed in this release.
+The fix is in 11.9.
+
+11.9 A set that clears the other side
+-------------------------------------
+
+The third form of the store keeps the three NAND gates but moves the
+blocking input: the set gate is a two-input NAND of the decision and the
+enable, and the hold gate takes the other side's set as a third input. A set
+then clears the other side's store, and a set overrides a clear, so each
+side follows its decision to the end of its enable, as a latch would. A
+glitch of the losing output sets both stores for a moment; the winner's set
+clears the loser once the loser's decision has returned high. Bit 0, which
+moves no capacitor, has a lone set gate on its n side for this.
+
+The RTL bench tb_sar_ctrl gained comparisons near metastability (one in
+eight: the losing output falls up to 0.3 ns before the winner and returns
+0.2 ns after it). The stores of 11.8 failed 741 of its 1024 codes; these
+fail none. Routed at the slow corner the set-up slack is +0.006 ns (the
+two-input set gate is faster), and the SDC cuts the paths through the hold
+gates' third input, which only release a bit that a glitch set. With the
+routed delays, the full bench at the three corners gave 57.99 dB at tt,
+57.08 dB at ss_cold and 55.36 dB at ff_hot (signoff sim, extracted
+sampler), and the 30-seed gain run 0.029% at worst. A comparator still
+undecided when its enable falls leaves both sides set, as the latches of
+11.3 would; no run has shown it.

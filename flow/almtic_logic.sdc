@@ -116,9 +116,10 @@ foreach channel {1 2} {
 # hold and drive gates.
 set_disable_timing -from A -to Y [get_cells *hold_gate]
 
-# The third input of a set gate only blocks a set, from the other side's
-# bit or from the clear, and never starts one.
-set_false_path -through [get_pins *set_gate/C]
+# The third input of a hold gate, the other side's set, only releases a bit
+# that a glitch of the losing decision set in the same comparison, and a
+# bit that no glitch set stays low through it. It never starts a set.
+set_false_path -through [get_pins *hold_gate/C]
 
 # The clear's return, the rise on a hold gate's B pin, never moves a bit.
 # The clear itself comes half a cycle after the code was taken, and rst_n

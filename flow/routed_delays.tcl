@@ -46,7 +46,7 @@ foreach channel {1 2} {
     set stages [list \
         clkdlybuf4s50_1 $bit.bit_delay/A             $bit.bit_delay/X        $store.set_gate/B \
         clkinv_2        channel${channel}.higher_p_gate/A channel${channel}.higher_p_gate/Y $store.set_gate/A \
-        nand3_1         $store.set_gate/A            $store.set_gate/Y       $store.drive_gate/A \
+        nand2_1         $store.set_gate/A            $store.set_gate/Y       $store.drive_gate/A \
         nand2_4         $store.drive_gate/A          $store.drive_gate/Y     "dac${channel}_p\[8\]"]
     foreach {model input output next} $stages {
         set next_pin [expr {[string match dac* $next] ? [get_ports $next] : [get_pins $next]}]

@@ -126,35 +126,41 @@ module sar_ctrl (
         );
 
         // A decision near metastability can pull both comparator outputs
-        // low for a moment, and a store keeps whatever sets it. Each side's
-        // set is therefore blocked once the other side holds its bit, so a
-        // bit moves one side at most, and the code always matches the DAC.
-        logic free_p;
-        logic free_n;
+        // low for a moment, and a store keeps what sets it. A set therefore
+        // also clears the other side's store, and a set dominates a clear, so
+        // each side follows its decision to the end of its enable, as a latch
+        // would: a glitch of the losing side sets both stores for a moment,
+        // and the winner's set then clears the loser once the loser's
+        // decision has returned high.
+        logic set_p_n;
+        logic set_n_n;
 
         sar_bit store_p (
-            .higher  (higher_p),
-            .enable  (enable),
-            .free    (free_p),
-            .clear_n (clear_n),
-            .held    (bit_p[b]),
-            .held_n  (free_n)
+            .higher      (higher_p),
+            .enable      (enable),
+            .other_set_n (set_n_n),
+            .clear_n     (clear_n),
+            .held        (bit_p[b]),
+            .set_n       (set_p_n)
         );
 
-        // the last decision moves no capacitor
+        // the last decision moves no capacitor, so its n side is a set gate
+        // alone, which clears the p side's store when n wins
         if (b > 0) begin : side_n
             sar_bit store_n (
-                .higher  (higher_n),
-                .enable  (enable),
-                .free    (free_n),
-                .clear_n (clear_n),
-                .held    (bit_n[b]),
-                .held_n  (free_p)
+                .higher      (higher_n),
+                .enable      (enable),
+                .other_set_n (set_p_n),
+                .clear_n     (clear_n),
+                .held        (bit_n[b]),
+                .set_n       (set_n_n)
             );
         end else begin : side_n
-            // no other side: the clear blocks the set, as it never overlaps
-            // an enable
-            assign free_p = clear_n;
+            sky130_fd_sc_hd__nand2_1 set_gate (
+                .A (higher_n),
+                .B (enable),
+                .Y (set_n_n)
+            );
         end
     end
 
@@ -185,33 +191,36 @@ endmodule
 module sar_bit (
     input  logic higher,
     input  logic enable,
-    input  logic free,
+    input  logic other_set_n,
     input  logic clear_n,
     output logic held,
-    output logic held_n
+    output logic set_n
 );
 
-    logic set_n;
+    logic held_n;
 
     // The set must last until held_n has fallen, because the comparator's
     // reset or the enable's fall ends it. The flow checks that a decision
-    // reaches the set gate early enough for that.
-    sky130_fd_sc_hd__nand3_1 set_gate (
+    // reaches the set gate early enough for that. A two-input gate, the
+    // fastest arc into the DAC driver.
+    sky130_fd_sc_hd__nand2_1 set_gate (
         .A (higher),
         .B (enable),
-        .C (free),
         .Y (set_n)
     );
 
+    // a set holds the bit high whatever the hold gate says
     sky130_fd_sc_hd__nand2_4 drive_gate (
         .A (set_n),
         .B (held_n),
         .Y (held)
     );
 
-    sky130_fd_sc_hd__nand2_1 hold_gate (
+    // the clear and the other side's set each release the bit
+    sky130_fd_sc_hd__nand3_1 hold_gate (
         .A (held),
         .B (clear_n),
+        .C (other_set_n),
         .Y (held_n)
     );
 

@@ -71,7 +71,7 @@ ARCS = {
     "flop_reset":      ("dfrtp_1",         "Q",    ("RESET_B",), INTERNAL_LOAD,    None),
     "clkinv_2":        ("clkinv_2",        "Y",    ("A",),       DECISION_LOAD,    None),
     "nand2_1":         ("nand2_1",         "Y",    ("A", "B"),   DRIVE_INPUT_LOAD, None),
-    "nand3_1":         ("nand3_1",         "Y",    ("A", "B"),   DRIVE_INPUT_LOAD, None),
+    "nand3_1":         ("nand3_1",         "Y",    ("A", "B", "C"), DRIVE_INPUT_LOAD, None),
     "nand2_4":         ("nand2_4",         "Y",    ("A", "B"),   DAC_LOAD,         None),
     "dlclkp_1":        ("dlclkp_1",        "GCLK", ("CLK",),     GATED_LOAD,       CLOCK_SLEW),
     "clkdlybuf4s50_1": ("clkdlybuf4s50_1", "X",    ("A",),       ENABLE_LOAD,      None),

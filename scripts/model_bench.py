@@ -379,7 +379,7 @@ def main():
     searches = {skew: search(binary, params, skew, folder) for skew in SKEWS_PS}
 
     # transistor trim path: all codes, then each searched code with its skew
-    replace = []
+    replace = [(".csparam ron_runs = 1", ".csparam ron_runs = 0")]
     for letter, skew in zip("ab", SKEWS_PS):
         replace += [(f".csparam residual_code_{letter} = -1",
                      f".csparam residual_code_{letter} = {searches[skew][0]}"),

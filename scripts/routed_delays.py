@@ -32,7 +32,7 @@ SCRIPT = os.path.join(os.path.dirname(HERE), "flow", "routed_delays.tcl")
 
 CHANNELS = (1, 2)
 EDGES = ("rise", "fall")
-ARC_MODELS = ("clkdlybuf4s50_1", "clkinv_2", "nand3_1", "nand2_4")
+ARC_MODELS = ("clkdlybuf4s50_1", "clkinv_2", "nand2_1", "nand2_4")
 
 # report: endpoint, then each model with the pins that bound it (None: the
 # path's start at the clk port or its end)

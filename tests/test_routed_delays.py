@@ -27,7 +27,7 @@ def copy_case(tmp_path):
 def test_known_reports_give_the_slower_channel_of_each_edge():
     models = routed_delays.corner_models(CASE)
     assert sorted(models) == ["clkbuf_4", "clkdlybuf4s50_1", "clkinv_2", "dlclkp_1", "dlclkp_4", "flop_clock",
-                              "nand2_4", "nand3_1"]
+                              "nand2_1", "nand2_4"]
     # within the clock reports channel 1 is slower to the gate, channel 2
     # through it on the fall
     assert models["clkbuf_4"] == {"rise_ps": 895.7, "fall_ps": 995.0, "rise_slew_ps": 59.7, "fall_slew_ps": 46.4}
@@ -35,7 +35,7 @@ def test_known_reports_give_the_slower_channel_of_each_edge():
     assert models["dlclkp_1"] == {"rise_ps": 898.1, "fall_ps": 967.0, "rise_slew_ps": 75.7, "fall_slew_ps": 41.3}
     assert models["flop_clock"] == {"rise_ps": 1946.0, "fall_ps": 1891.0, "rise_slew_ps": 440.0, "fall_slew_ps": 200.0}
     # channel 2 is slower on the rise of the set gate and channel 1 on its fall
-    assert models["nand3_1"] == {"rise_ps": 259.4, "fall_ps": 215.0, "rise_slew_ps": 195.6, "fall_slew_ps": 116.8}
+    assert models["nand2_1"] == {"rise_ps": 259.4, "fall_ps": 215.0, "rise_slew_ps": 195.6, "fall_slew_ps": 116.8}
     assert models["nand2_4"] == {"rise_ps": 331.7, "fall_ps": 230.1, "rise_slew_ps": 336.9, "fall_slew_ps": 172.4}
 
 
@@ -110,7 +110,7 @@ def test_garbled_arc_lines_fail():
     with pytest.raises(ValueError):
         routed_delays.arc_delays(good + "nand2_4 2 rise 0.3 0.28\n")
     with pytest.raises(ValueError):
-        routed_delays.arc_delays(good.replace("nand3_1 1 rise", "nand3_1 1 up"))
+        routed_delays.arc_delays(good.replace("nand2_1 1 rise", "nand2_1 1 up"))
     with pytest.raises(ValueError):
         routed_delays.arc_delays(good.replace("clkinv_2", "clkinv_4"))
     with pytest.raises(ValueError):

@@ -18,8 +18,11 @@ module tb_sar_ctrl;
     real        top_p, top_n;
     real        decision_ns, reset_ns;
     integer     expected, failures = 0, checked = 0, unknowns = 0;
-    integer     switch_errors = 0, stale_errors = 0, glitches = 0;
+    integer     switch_errors = 0, stale_errors = 0, glitches = 0, metastables = 0;
+    integer     comparison = 0;
+    real        early_ns;
     bit         higher_p;
+    bit         metastable [10];
     integer     rises_p [9], rises_n [9], falls_p [9], falls_n [9];
     integer     seed = 7;
 
@@ -64,7 +67,10 @@ module tb_sar_ctrl;
     // Both outputs high in reset, one falls on the decision. Each comparison
     // draws its decision delay (0.1 to 2.9 ns after the comparator clock
     // rises) and its reset delay (10 ps to 0.5 ns after it falls). One
-    // comparison in eight gets the earliest reset, 10 ps.
+    // comparison in eight gets the earliest reset, 10 ps. Another one in
+    // eight is near metastability: the losing output falls up to 0.3 ns
+    // before the winner and returns 0.2 ns after it, so both are low for a
+    // moment and the loser crosses first.
     function automatic integer draw();
         return {$random(seed)} % 1000;
     endfunction
@@ -78,6 +84,19 @@ module tb_sar_ctrl;
             decision_pb <= #(decision_ns) 1'b0;
         else
             decision_nb <= #(decision_ns) 1'b0;
+        if (draw() % 8 == 0) begin
+            metastables++;
+            if (comparison < 10) metastable[comparison] = 1'b1;
+            early_ns = (decision_ns > 0.35) ? decision_ns - 0.3 : 0.05;
+            if (higher_p) begin
+                decision_nb <= #(early_ns) 1'b0;
+                decision_nb <= #(decision_ns + 0.2) 1'b1;
+            end else begin
+                decision_pb <= #(early_ns) 1'b0;
+                decision_pb <= #(decision_ns + 0.2) 1'b1;
+            end
+        end
+        comparison++;
     end
 
     // One comparison in four, the output that stayed high glitches low for
@@ -123,16 +142,25 @@ module tb_sar_ctrl;
             falls_p[k] = 0;
             falls_n[k] = 0;
         end
+        for (int c = 0; c < 10; c++) metastable[c] = 1'b0;
+        comparison = 0;
     endtask
 
-    // exactly one side of every weight switched once, and none returned early
+    // Exactly one side of every weight switched once, and none returned
+    // early. After a comparison near metastability the losing side may also
+    // rise and fall back once. Comparison c sets weight 8 - c.
     task automatic check_switching();
-        for (int k = 0; k < 9; k++)
-            if (rises_p[k] + rises_n[k] != 1 || falls_p[k] + falls_n[k] != 0) begin
+        bit near;
+        for (int k = 0; k < 9; k++) begin
+            near = metastable[8 - k];
+            if (near ? (rises_p[k] - falls_p[k] + rises_n[k] - falls_n[k] != 1
+                        || rises_p[k] > 1 || rises_n[k] > 1 || falls_p[k] + falls_n[k] > 1)
+                     : (rises_p[k] + rises_n[k] != 1 || falls_p[k] + falls_n[k] != 0)) begin
                 switch_errors++;
-                $display("weight %0d: %0d/%0d rises, %0d/%0d falls", k, rises_p[k], rises_n[k],
-                         falls_p[k], falls_n[k]);
+                $display("weight %0d: %0d/%0d rises, %0d/%0d falls%s", k, rises_p[k], rises_n[k],
+                         falls_p[k], falls_n[k], near ? ", near metastability" : "");
             end
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -188,6 +216,7 @@ module tb_sar_ctrl;
         $display("switch_errors = %0d", switch_errors);
         $display("stale_errors = %0d", stale_errors);
         $display("glitches = %0d", glitches);
+        $display("metastables = %0d", metastables);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
