@@ -145,22 +145,22 @@ corner or point of each extreme.
    * - SNDR
      - 64-sample coherent sine, 9.69 MHz, -1 dBFS, code 32, thermal noise
        added from .noise
-     - 50.71 (ff_hot), below the 52 dB limit
-     - 56.62
-     - 56.62 (tt)
+     - 55.36 (ff_hot)
+     - 57.99
+     - 57.99 (tt)
      - dB
      - extracted, full
    * - SNDR, 256 samples
      - as above, bin 124
      -
-     - 57.90
+     - 58.16
      -
      - dB
-     - extracted, make full256, earlier store design (section 6)
+     - extracted, make full256
    * - Power, all supplies and vref
      - logic as the kit's transistors
      -
-     - 0.730
+     - 0.731
      -
      - mW
      - extracted, power
@@ -175,7 +175,7 @@ corner or point of each extreme.
      - 30 seeds, magnitude
      - 0.000
      -
-     - 0.113
+     - 0.029
      - %
      - extracted, schematic mismatch, gain
    * - Channel 2 shift, earliest
@@ -229,9 +229,9 @@ corner or point of each extreme.
      - as above
    * - Interleaving image after trim
      - 9.7 MHz, -1 dBFS, 0.15% gain mismatch, larger skew left
-     - -62.80 (ss_cold)
-     - -62.74
-     - -62.34 (ff_hot)
+     - -62.76 (ss_cold)
+     - -62.68
+     - -62.66 (ff_hot)
      - dBc
      - model
    * - Model against transistors
@@ -264,16 +264,16 @@ corner or point of each extreme.
      - schematic, trimdc
    * - Routed logic setup slack
      - slow and fast Liberty corners, 5% derate
-     - +0.0005 (slow)
+     - +0.006 (slow)
      -
-     - +0.184 (fast)
+     - +0.202 (fast)
      - ns
      - routed, flow
    * - Routed logic hold slack
      - as above
-     - +0.315 (fast)
+     - +0.303 (fast)
      -
-     - +0.930 (slow)
+     - +0.924 (slow)
      - ns
      - routed, flow
 
@@ -293,9 +293,8 @@ because ngspice has no periodic noise analysis.
 These runs are too long for CI and are make targets. Each was run once.
 
 A 256-sample record of the full bench at tt (``make full256``, extracted,
-tone in bin 124) gave 57.90 dB SNDR. It ran on the set-reset stores before
-the blocking input of section 6 was added and was not run again on this
-release. Its spectrum is shown below.
+tone in bin 124) gave 58.16 dB SNDR on this release's logic. Its spectrum is
+shown below.
 
 .. image:: plots/spectrum_256.png
 
@@ -307,15 +306,15 @@ The model's records use the parameters that the sign-off's model bench took
 at tt, and they are the model's, not the transistors'. The model has an
 ideal quantiser with the gain, offset and noise of the block runs and no
 DAC mismatch, so its code density (``make density``, 2^20 samples) shows
-only noise: DNL -0.046 to +0.041 LSB, INL -0.029 to +0.028 LSB, no missing
+only noise: DNL -0.045 to +0.038 LSB, INL -0.029 to +0.030 LSB, no missing
 code, as shown below.
 
 .. image:: plots/model_density.png
 
 The routine on the model at a +50 ps bench skew chose code 14, leaving
 1.17 ps in the model, and a 16384-sample record there (``make
-model_spectrum``, 9.70 MHz, -1 dBFS) gives 60.55 dB SNDR, 84.0 dB SFDR and an
-image of -89.2 dBc. The spectrum is shown below.
+model_spectrum``, 9.70 MHz, -1 dBFS) gives 60.55 dB SNDR, 84.4 dB SFDR and an
+image of -88.4 dBc. The spectrum is shown below.
 
 .. image:: plots/model_spectrum.png
 
@@ -473,17 +472,15 @@ are shown below (sign-off, bench trim).
 6 Limits still open
 ===================
 
-The SNDR row at ff_hot is missed in the sign-off run of this release:
-50.71 dB against 52 dB. Each DAC bit is held by a set-reset store of three
-NAND gates, because no kit latch passes a decision to its DAC driver within
-the 1.2 ns of the bit loop at the slow corner (1.35 ns at best). A decision
-near metastability can pull both comparator outputs low for a moment, and a
-store keeps what sets it. Each side's set gate therefore takes the other
-side's held bit as a third input, so that a bit moves one side at most. That
-cured the gain runs, but at ff_hot the losing output still crosses first now
-and then, and two of the 64 samples came out 4 to 5 LSB high. The store must
-take its decision only once the comparator has resolved it, and this is not
-done yet. Every other limit is met at every corner, apart from the stretch
+Every row of the specification is met at every corner in the sign-off run
+of this release. Each DAC bit is held by a set-reset store of three NAND
+gates, because no kit latch passes a decision to its DAC driver within the
+1.2 ns of the bit loop at the slow corner (1.35 ns at best). A decision near
+metastability can pull both comparator outputs low for a moment, and a store
+keeps what sets it, so each set also clears the other side's store and
+overrides a clear: the winner's set undoes a glitch of the losing side. A
+comparator still undecided when its enable falls would leave both sides of
+the bit set; no run has shown it. The only row missed is the stretch
 image row, which asks for -66 dBc at a gain mismatch of 0.15%. That
 mismatch alone leaves -62.5 dBc, so the row needs a smaller mismatch and
 gates nothing.
@@ -509,8 +506,8 @@ The following budgets of the design plan are not met, and each stands in
   -40 C against 0.25, the Vctrl error at the sampling instant 1.91 mV at
   ss_cold against 0.3 mV, and the vref ripple at the comparator clock edges
   2.5 to 5.8 mV against 1.1 mV (full bench).
-- The conversion error beyond quantisation is about 0.36 LSB rms at tt
+- The conversion error beyond quantisation is about 0.29 LSB rms at tt
   against 0.2 LSB (from the DAC steps' dependence on the switching plate's
-  voltage), so the 64-sample SNDR at tt (56.62 dB) stays below the 58 dB
-  aim.
+  voltage), so the 64-sample SNDR at tt (57.99 dB) stays just below the
+  58 dB aim.
 

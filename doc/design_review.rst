@@ -197,12 +197,19 @@ the following table.
        comparator's decision outputs, which are both high in reset, so a DAC
        bit moves once, when its decision is made. A kit latch needed
        1.09 ns from D to Q at ss and missed the budget (doc/failures.rst
-       11.3). The flip-flops only count cycles and hold the result. Each
-       converter run carries the routed delays of its own corner.
+       11.3). A set also clears the other side's store and overrides a
+       clear, so a glitch of the losing decision is undone by the winner
+       (doc/failures.rst 11.6 to 11.9). The flip-flops only count cycles
+       and hold the result. Each converter run carries the routed delays of
+       its own corner.
      - The RTL bench gives the comparator random decision delays of 0.1 to
        2.9 ns and, one comparison in eight, a reset only 10 ps after its
-       clock falls. It checks every code, one rise for each weight while the
-       comparator clock is high, and the plates back on vref after cycle 12.
+       clock falls. Another one in eight is near metastability: the losing
+       output falls up to 0.3 ns before the winner and returns 0.2 ns after
+       it. It checks every code, one rise for each weight while the
+       comparator clock is high (and one rise and fall of the loser after a
+       comparison near metastability), and the plates back on vref after
+       cycle 12.
        sndr_corners runs with the routed delays of each corner, and the
        flow's slack rows time the routed logic at the slow and fast
        corners.
@@ -220,4 +227,6 @@ the following table.
        (the trim DAC's DC bench, 11 s in the sign-off run) and a missing via
        in the sampler (its LVS, 6 s), are short, the bit-store fault reruns
        the logic bench (under a minute), and the trim-buffer fault reruns
-       the model bench at three corners (about 15 CPU-minutes on one core).
+       the model bench at three corners (20.4 minutes in the CI run of
+       this release, 4.2 to 8.1 a corner). Sign-off runs four simulations
+       at once, which kept that CI run at 149.0 CPU-minutes.

@@ -670,3 +670,21 @@ routed delays, the full bench at the three corners gave 57.99 dB at tt,
 sampler), and the 30-seed gain run 0.029% at worst. A comparator still
 undecided when its enable falls leaves both sides set, as the latches of
 11.3 would; no run has shown it.
+
+11.10 The CI run over its CPU budget
+------------------------------------
+
+The CI run of the release with the blocking input took 200 CPU-minutes on an
+idle eight-core machine, against 180. Two causes were found. The model
+bench's sweep ran the trim bench's three Ron runs, 72 ns each, which it does
+not read: they are now behind a parameter that the model bench turns off,
+and the sweep took 159 s instead of 264 s at tt. And with eight simulations
+at once each run took more CPU time than alone (a trim point 3.5
+CPU-minutes alone and 4.7 in that run); sign-off now runs four at once. The
+next CI run took 149.0 CPU-minutes and 49.2 minutes of wall time.
+
+Still open: at ff_hot and -40 C every operating point of the trim bench
+falls back to dynamic gmin stepping (76 of them, 7.4 minutes for the point
+against 2.9 to 3.6 at the others). Raising itl1 to 400 or 1000, gmin to
+1e-11, adding rshunt of 1e12 Ohm, noopiter, and top-plate nodesets at the
+0.03 V of that point's solution each left the stepping in place.

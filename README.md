@@ -40,7 +40,8 @@ timing and the trim procedure.
 
 Each comparator decision reaches its DAC driver through a set-reset store
 of three NAND gates, opened in the cycle of that comparison, so the bit loop
-does not wait for a clock edge. Each bootsw holds an off copy of its switch
+does not wait for a clock edge. A set also clears the other side's store, so
+a glitch of the losing decision near metastability is undone by the winner. Each bootsw holds an off copy of its switch
 from the other input, which turns the drawn switch's hold-mode feedthrough
 (about 14.5 fF) into common mode. The real-number model in `model/` gives
 each channel a gain, an offset, a noise and a sampling instant taken from
@@ -61,39 +62,35 @@ given in the following table.
 
 | Row | Limit | Typical | Worst of the corners | View | Run |
 |---|---|---|---|---|---|
-| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 56.62 dB | **50.71 dB (ff_hot), missed** | extracted | sign-off, bench full |
-| Power, all supplies and vref | at most 2 mW | 0.730 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
+| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 57.99 dB | 55.36 dB (ff_hot) | extracted | sign-off, bench full |
+| Power, all supplies and vref | at most 2 mW | 0.731 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
 | Comparator offset sigma, 30 seeds | at most 4 mV | 2.77 mV | tt only | schematic mismatch | sign-off, bench comp |
-| Channel gain mismatch, 30 seeds | at most 0.15% | 0.113%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
+| Channel gain mismatch, 30 seeds | at most 0.15% | 0.029%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
 | Trim span, codes 0 to 63 | -60 and +60 ps | -83.1 to +96.4 ps | -64.3 to +65.7 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
 | Largest trim step | at most 4 ps | 3.36 ps | 3.66 ps (tt, 85 C) | extracted | sign-off, bench trim |
 | Smallest trim step | at least 0 ps | 2.47 ps | 1.99 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
 | Switch gate-source voltage | at most 1.9 V | 1.403 V | 1.464 V (ff_hot) | extracted | sign-off, bench trim |
 | Skew left after the search, +50 ps | within 6 ps | 1.68 ps | 1.79 ps (ff_hot) | search on the model, skew on the extracted trim path | sign-off, bench model |
 | Skew left after the search, -50 ps | within 6 ps | 0.25 ps | 0.81 ps (ss_cold) | as above | sign-off, bench model |
-| Image after trim, 9.7 MHz, -1 dBFS, 0.15% gain mismatch | at most -60 dBc | -62.74 dBc | -62.34 dBc (ff_hot) | model | sign-off, bench model |
+| Image after trim, 9.7 MHz, -1 dBFS, 0.15% gain mismatch | at most -60 dBc | -62.68 dBc | -62.66 dBc (ff_hot) | model | sign-off, bench model |
 | Model against transistors, shift over 64 codes | at most 3 ps | 0.85 ps | 1.09 ps (ff_hot) | model and extracted | sign-off, bench model |
 | Vctrl buffer phase margin | at least 45 deg | 61.4 deg | 57.9 deg (ff_hot) | extracted sampler as load | sign-off, bench fvf |
 | Vctrl start-up to 0.5 mV | at most 10 us | 1.14 us | 1.60 us (ss_cold) | extracted sampler as load | sign-off, bench startup |
 | Vctrl monotonic in code (own row) | at least 2 mV a step | 4.28 mV | 4.05 mV (ss_cold) | schematic | sign-off, bench trimdc |
 | Logic bench around the model, failures | 0 | 0 | no corner | RTL and model, Icarus | sign-off, bench logic |
 | Logic outputs unknown after reset | 0 | 0 | no corner | RTL, Icarus | sign-off, bench logic |
-| Routed logic, setup and hold slack | at least 0 ns | | slow: +0.0005 and +0.930 ns; fast: +0.184 and +0.315 ns | routed, 5% derate | sign-off, bench flow |
+| Routed logic, setup and hold slack | at least 0 ns | | slow: +0.006 and +0.924 ns; fast: +0.202 and +0.303 ns | routed, 5% derate | sign-off, bench flow |
 | Routed logic, router and DRC violations | 0 | 0 | | routed | sign-off, bench flow |
 | Switch gate-source, sampler alone, Vctrl at both window ends | at most 1.9 V | 1.414 V | 1.476 V (ff_hot) | extracted | `signoff run signoff/sampler.toml`, bench sampler |
 
 
-This release does not pass. The sign-off ended SIGNOFF FAIL on one row,
-SNDR at ff_hot, 50.71 dB against 52 dB, and every other row passed. Each
-DAC bit is held by a set-reset store of NAND gates, which met the flow's
-setup time where the kit's latches could not. A decision near metastability
-can pull both comparator outputs low for a moment, and a store keeps such a
-glitch. Each side's store is now blocked once the other side holds its bit,
-which cured the gain runs (0.113% worst of 30 seeds, against three seeds over
-the limit before), but at ff_hot two of the 64 samples came out 4 to 5 LSB
-high from a decision taken by the losing output, and the SNDR fell below its
-row. doc/failures.rst (11.3, 11.6 and 11.7) gives the runs. `signoff/pending`
-lists the plan budgets that are not met. The stretch image row
+The sign-off of this release ends SIGNOFF PASS for both configurations,
+and every row is met at every corner. Each DAC bit is held by a set-reset
+store of NAND gates, which met the flow's setup time where the kit's latches
+could not; its third form, in which a set clears the other side's store,
+took the SNDR at ff_hot from 50.71 dB to 55.36 dB (doc/failures.rst 11.3
+and 11.6 to 11.9). `signoff/pending` lists the plan budgets that are not
+met. The stretch image row
 (-66 dBc) is missed, because a gain mismatch of 0.15% alone gives
 -62.5 dBc. The four planted faults are caught: two tap-mux select bits
 exchanged (trimdc row), the two trim buffer inputs exchanged (the search runs
@@ -105,30 +102,32 @@ the figures of each block are in the datasheet.
 ### 2.1 Run time
 
 The CI run of this release (`.ci/run` in a clean clone of the commit
-before this documentation, 8 cores, an idle machine) took 200 CPU-minutes
-(11889 s user and 104 s system) and 43.2 minutes of wall time, and ended in
-SIGNOFF FAIL on the SNDR row at ff_hot. That is over the 180 CPU-minute
-limit of the plan. Each bench's CPU time is given in the following table,
-from single runs at tt unless stated.
+before this documentation, 8 cores, `signoff run -j 4`) took 149.0
+CPU-minutes (8857 s user and 85 s system) and 49.2 minutes of wall time, and
+ended in SIGNOFF PASS. One 256-sample record (`make full256`, one core, at
+low priority) ran beside it. Each bench's time is given in the following
+table as the summed wall time of its runs in that CI run; each run is one
+single-threaded ngspice or Icarus process, so this is close to its CPU
+time.
 
-| Bench | CPU time | Runs in the sign-off |
+| Bench | Time in the CI run | Runs |
 |---|---|---|
-| trim | 3.5 min a point idle, 4.7 in the CI run | 9 points |
-| full | about 11 min a corner | 3 corners |
-| gain | 0.83 min a sample | 30 samples |
-| model | 4.8 min a corner | 3 corners, and 3 more for its fault |
-| power | 11 to 12 min | tt |
-| comp | 0.22 min a sample | 30 samples |
-| fvf | 1.6 min | 3 corners |
-| flow | 4.2 min | once |
-| startup, trimdc, logic | under 0.4 min each | 3 corners, logic once and for its fault |
-| routine cases (make routine) | 2.1 min | once |
-| sampler configuration (DRC, LVS, extraction, sampler bench, fault) | 1.5 min | once |
+| trim | 33.9 min (2.9 to 3.6 a point, 7.4 at ff_hot, -40 C) | 9 points |
+| gain | 30.1 min, 1.0 a sample | 30 samples |
+| full | 28.9 min (9.0 to 10.2 a corner) | 3 corners |
+| model | 12.5 min, 4.2 a corner | 3 corners |
+| model, under the trim buffer fault | 20.4 min (4.2 to 8.1 a corner) | 3 corners |
+| power | 9.3 min | tt |
+| fvf | 6.6 min | 3 corners |
+| comp | 4.8 min, 0.16 a sample | 30 samples |
+| flow | 2.6 min of wall time (OpenROAD, several threads) | once |
+| startup, trimdc, logic and the two other faults | 1.8 min together | |
 
-On two cores the run should take about 4 minutes of build, half of the
-roughly 170 CPU-minutes of benches and then the longest fault, the model
-bench at three corners on one core (about 15 minutes), so about 105
-minutes.
+The build, the unit tests, the RTL bench, the routine cases and the sampler
+configuration take the rest, about 5 minutes. On two cores the run should
+take about 5 minutes of build and tests, half of the 130 minutes of
+converter benches, and then the model fault, if its three runs go on one
+core (about 20 minutes): about 90 minutes.
 
 ## 3 Commands
 
