@@ -12,6 +12,7 @@ set clk_period      6.25
 set gate_budget     0.35
 set decision_budget 2.20
 set latch_budget    1.20
+set dac_budget      2.00
 
 # Sampling clocks and reset are placed 4.7 ns after a clk rising edge, with up
 # to 50 ps of bench skew.
@@ -52,6 +53,13 @@ set output_load     0.010
 # ----------------------------------------------------------------------------
 
 create_clock -name clk -period $clk_period [get_ports clk]
+
+# The sampling clocks, as one virtual clock. Both rise 4.7 ns after a clk
+# rising edge, 50 ns apart, and this one rises at the early end of their
+# skew. Its period holds a whole number of clk periods, so each clk edge
+# meets the sampling edge that follows it.
+set sample_rise [expr {$sample_time - $sample_skew}]
+create_clock -name sample -period 50.0 -waveform [list $sample_rise [expr {$sample_rise + 25.0}]]
 
 set placed  [get_ports {ck1 ck2 rst_n}]
 set inputs  [get_ports {trim_in[*] trim_load}]
@@ -103,6 +111,11 @@ foreach channel {1 2} {
     # The DAC's 2.0 ns of settling and the loop's 0.5 ns of reserve follow.
     set_output_delay -rise -max [expr {$clk_period - $gate_budget - $decision_budget - $latch_budget}] \
         {*}$reference $dacs
+
+    # The clear must bring every DAC port down a DAC settling time before the
+    # sampling clock rises, so that the plates are back on vref while the
+    # switch is open.
+    set_output_delay -fall -max $dac_budget -clock sample -add_delay $dacs
 }
 
 # ----------------------------------------------------------------------------
@@ -122,10 +135,16 @@ set_disable_timing -from A -to Y [get_cells *hold_gate]
 set_false_path -through [get_pins *hold_gate/C]
 
 # The clear's return, the rise on a hold gate's B pin, never moves a bit.
-# The clear itself comes half a cycle after the code was taken, and rst_n
-# resets the flip-flops directly, so only the DAC ports see it.
+# The clear's fall into the code flip-flops is a hold race on the edge that
+# takes the code and stays checked. rst_n resets the flip-flops directly and
+# its clear of the DAC is not timed.
 set_false_path -rise_through [get_pins *hold_gate/B]
-set_false_path -fall_through [get_pins *hold_gate/B] -to [all_registers -data_pins]
+set_false_path -from [get_ports rst_n] -through [get_pins *hold_gate/B]
+
+# A DAC port falls on the clear alone. A set ends through its set gate, on
+# the decision's return or the enable's fall, and the hold gate already holds
+# the bit by then.
+set_false_path -through [get_pins *set_gate/Y] -to [get_clocks sample]
 
 # A set gate opens only after the comparator's reset has returned the last
 # decision high, and a decision must reach it early enough that the bit has

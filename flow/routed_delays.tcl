@@ -11,6 +11,10 @@ read_db      $::env(ROUTED_RESULTS)/6_final.odb
 read_sdc     $::env(ROUTED_RESULTS)/6_final.sdc
 read_spef    $::env(ROUTED_RESULTS)/6_final.spef
 
+# The sampling clock times only the clear, and its false path through the set
+# gates would hide the enable's fall that the MSB enable report follows.
+delete_clock [get_clocks sample]
+
 # The converter benches take each corner as it is, without the sign-off
 # derate.
 set_timing_derate -early 1.0

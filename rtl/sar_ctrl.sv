@@ -78,13 +78,16 @@ module sar_ctrl (
     // Bit storage
     // ------------------------------------------------------------------------
 
-    // Every bit clears on the falling edge of cycle 12, so the bottom plates
-    // return to vref while the switch is still open.
-    always_ff @(negedge clk or negedge rst_n) begin
+    // Every bit clears on the rising edge of cycle 12, the edge that takes
+    // the code, so the bottom plates return to vref while the switch is still
+    // open. From the falling edge the clear reached the DAC ports after the
+    // sampling clock rose at the slow corner. The code flip-flops hold against
+    // the clear, which the flow checks.
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             clear_q <= 1'b0;
         else
-            clear_q <= (cycle == RESULT);
+            clear_q <= (cycle == LAST_COMPARE);
     end
 
     assign clear_n = rst_n && !clear_q;
@@ -104,9 +107,8 @@ module sar_ctrl (
     // shifted by its enable delay. The enable comes from a clock gate like the
     // comparator's, so it cannot glitch when the cycle count moves. It opens
     // only after the comparator's reset has returned the last decision high,
-    // which the flow checks. The clear lasts from the falling edge of cycle 12
-    // to that of cycle 13, when no enable rises, so a set and a clear never
-    // meet.
+    // which the flow checks. The clear lasts for cycle 12, when no enable
+    // rises, so a set and a clear never meet.
     for (genvar b = 0; b < 10; b++) begin : decision
         logic gated;
         logic enable;

@@ -218,7 +218,7 @@ module tb_almtic_logic;
     // ------------------------------------------------------------------------
 
     // A bit may rise only while its comparator clock is high, and fall only
-    // on the clk falling edge of cycle 12 or in reset. Every weight switches
+    // on the clk rising edge of cycle 12 or in reset. Every weight switches
     // exactly once a conversion, on one side.
     bit         clearing1 = 1'b0, clearing2 = 1'b0;
     integer     rises1 [9], rises2 [9];
@@ -267,9 +267,11 @@ module tb_almtic_logic;
     // Reset edge of cycle 12
     // ------------------------------------------------------------------------
 
-    // The model's strobe marks the rising edge of cycle 12. Just before the
-    // following falling edge the DAC still holds the decisions of the model's
-    // code, and just after it every bit is back on vref.
+    // The model's count marks the end of cycle 11. Just before the rising
+    // edge that follows, the DAC holds the decisions of the code that the
+    // model strobes on that edge, and 0.5 ns after it every bit is back on
+    // vref. The DAC is taken 0.225 ns ahead of the edge because the clear
+    // follows the edge in zero time here.
     task automatic check_held(input integer channel, input logic [9:0] code, input logic [8:0] dac_p,
                               input logic [8:0] dac_n, input logic [8:0] not_once, input integer compares);
         if (dac_p !== code[9:1] || dac_n !== ~code[9:1])
@@ -286,30 +288,41 @@ module tb_almtic_logic;
             fail($sformatf("channel %0d DAC %b/%b after the clear of cycle 12", channel, dac_p, dac_n));
     endtask
 
-    logic [8:0] not_once1, not_once2;
+    logic [8:0] not_once1, not_once2, held1_p, held1_n, held2_p, held2_n;
+    integer     held_compares1, held_compares2;
 
-    always @(posedge clk) if (running) begin
-        #0.1;
-        if (model_valid1 === 1'b1) begin
-            #2.9;
+    always @(negedge clk) if (running) begin
+        #2.9;
+        if (model.cycle1 === 4'd11) begin
+            held1_p = dac1_p;
+            held1_n = dac1_n;
             for (int k = 0; k < 9; k++) not_once1[k] = rises1[k] != 1;
-            check_held(1, model_code1, dac1_p, dac1_n, not_once1, compares1);
+            held_compares1 = compares1;
             clearing1 = 1'b1;
-            #0.5 check_cleared(1, dac1_p, dac1_n);
+            @(posedge clk) #0.1;
+            if (model_valid1 !== 1'b1)
+                fail("channel 1 model strobe missing after cycle 11");
+            check_held(1, model_code1, held1_p, held1_n, not_once1, held_compares1);
+            #0.4 check_cleared(1, dac1_p, dac1_n);
             clearing1 = 1'b0;
             for (int k = 0; k < 9; k++) rises1[k] = 0;
             compares1 = 0;
         end
     end
 
-    always @(posedge clk) if (running) begin
-        #0.1;
-        if (model_valid2 === 1'b1) begin
-            #2.9;
+    always @(negedge clk) if (running) begin
+        #2.9;
+        if (model.cycle2 === 4'd11) begin
+            held2_p = dac2_p;
+            held2_n = dac2_n;
             for (int k = 0; k < 9; k++) not_once2[k] = rises2[k] != 1;
-            check_held(2, model_code2, dac2_p, dac2_n, not_once2, compares2);
+            held_compares2 = compares2;
             clearing2 = 1'b1;
-            #0.5 check_cleared(2, dac2_p, dac2_n);
+            @(posedge clk) #0.1;
+            if (model_valid2 !== 1'b1)
+                fail("channel 2 model strobe missing after cycle 11");
+            check_held(2, model_code2, held2_p, held2_n, not_once2, held_compares2);
+            #0.4 check_cleared(2, dac2_p, dac2_n);
             clearing2 = 1'b0;
             for (int k = 0; k < 9; k++) rises2[k] = 0;
             compares2 = 0;

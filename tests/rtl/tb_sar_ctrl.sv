@@ -120,8 +120,27 @@ module tb_sar_ctrl;
     // DAC switching
     // ------------------------------------------------------------------------
 
-    // A bit may move only while the comparator clock is high, the decision
-    // passing straight through its set gate, or in the clear of cycle 12.
+    // The bench counts the rising clk edges after the sampling clock falls
+    // on its own. The twelfth takes the code and starts the clear, which
+    // lasts until the next edge. The flag is set in the edge's active region,
+    // ahead of the flip-flop updates, so it leads every fall of the clear.
+    integer edges = 0;
+    bit     cks_fell = 1'b0;
+    bit     clearing = 1'b0;
+
+    always @(negedge cks) cks_fell = 1'b1;
+
+    always @(posedge clk) begin
+        if (cks_fell)
+            edges = 1;
+        else if (edges != 0)
+            edges++;
+        cks_fell = 1'b0;
+        clearing = edges == 12;
+    end
+
+    // A bit may rise only while the comparator clock is high, the decision
+    // passing straight through its set gate, and fall only in the clear.
     for (genvar k = 0; k < 9; k++) begin : watch
         always @(posedge dac_p[k]) begin
             rises_p[k]++;
@@ -131,8 +150,8 @@ module tb_sar_ctrl;
             rises_n[k]++;
             if (!comp_clk) stale_errors++;
         end
-        always @(negedge dac_p[k]) falls_p[k]++;
-        always @(negedge dac_n[k]) falls_n[k]++;
+        always @(negedge dac_p[k]) if (!clearing) falls_p[k]++;
+        always @(negedge dac_n[k]) if (!clearing) falls_n[k]++;
     end
 
     task automatic clear_counts();
@@ -196,10 +215,10 @@ module tb_sar_ctrl;
                 $display("input %8.2f LSB: code %4d, expected %4d", input_lsb, code, expected);
             end
             check_switching();
-            @(negedge clk) #0.5;
+            #0.4;
             if (dac_p !== 9'd0 || dac_n !== 9'd0) begin
                 failures++;
-                $display("input %8.2f LSB: plates not back on vref after cycle 12", input_lsb);
+                $display("input %8.2f LSB: plates not back on vref 0.5 ns into cycle 12", input_lsb);
             end
             clear_counts();
         end

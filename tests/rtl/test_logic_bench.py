@@ -53,6 +53,15 @@ def test_planted_fault_fails(tree):
     assert figures["failures"] > 64
 
 
+def test_late_clear_fails(tree):
+    with open(os.path.join(ROOT, "tests", "faults", "sar_clear_late.patch")) as patch:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=tree, stdin=patch, check=True)
+    done, figures = run(tree, PARAMS, "+conversions=64")
+    assert done.returncode == 0, done.stderr
+    # every one of the 128 clears is checked 0.5 ns after its edge
+    assert figures["failures"] >= 128
+
+
 def test_garbled_parameter_file_fails(tree):
     done, figures = run(tree, os.path.join(ROOT, "tests", "cases", "logic_params_garbled.txt"), "+conversions=64")
     assert done.returncode != 0
