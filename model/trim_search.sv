@@ -14,7 +14,9 @@ package trim_search_pkg;
         TRIM_DC           = 4,
         TRIM_NEAR_NYQUIST = 5,
         TRIM_ALIASED      = 6,
-        TRIM_NO_STREAM    = 7
+        TRIM_NO_STREAM    = 7,
+        TRIM_NEAR_QUARTER = 8,
+        TRIM_NO_RESPONSE  = 9
     } trim_status_t;
 
     function automatic string status_name(input trim_status_t status);
@@ -26,7 +28,10 @@ package trim_search_pkg;
             TRIM_DC:           return "dc";
             TRIM_NEAR_NYQUIST: return "near_nyquist";
             TRIM_ALIASED:      return "aliased";
-            default:           return "no_stream";
+            TRIM_NO_STREAM:    return "no_stream";
+            TRIM_NEAR_QUARTER: return "near_quarter";
+            TRIM_NO_RESPONSE:  return "no_response";
+            default:           return "unknown";
         endcase
     endfunction
 
@@ -50,20 +55,38 @@ module trim_search
     localparam real PI            = 3.14159265358979323846;
     localparam int  SAMPLES       = 16384;
     localparam int  PAIRS         = SAMPLES / 2;
-    localparam int  TONE_BIN      = 4093;
+    localparam int  TONE_BIN      = 4087;
     localparam real RATE_HZ       = 20.0e6;
     localparam real LEVEL_DB      = 3.0;
     localparam real LAG_WINDOW    = 0.05;
     localparam real NO_TONE_RATIO = 0.1;
-    localparam real ALIAS_PS      = 10.0;
     localparam real STALL_NS      = 10000.0;
+
+    // The window's sidelobes leave a bias of at most 0.056 ps from 8 beat
+    // cycles a block on, but 0.11 ps at 7.25. The programmed tone sits one
+    // beat above the limit, so a tone source up to 240 ppm slow is still
+    // taken. Bin 4087 is odd: at 4088 the codes repeat every 2048 samples
+    // and the estimate noise rose from 0.48 to 0.69 ps rms.
+    localparam real BEATS_MIN     = 8.0;
+
+    // Nominal trim step. Between code 32 and a rail a real tone moves F by
+    // 0.7 to 1.1 times the change predicted with it, because the trim curve
+    // bends over the corners, a folded tone by about -3 times, and a dead
+    // trim path not at all.
+    localparam real STEP_PS       = 2.9;
+    localparam real RESPONSE_MIN  = 0.25;
+
+    // four-term Blackman-Harris
+    localparam real WINDOW_A0     = 0.35875;
+    localparam real WINDOW_A1     = 0.48829;
+    localparam real WINDOW_A2     = 0.14128;
+    localparam real WINDOW_A3     = 0.01168;
 
     // 2 us of samples after a code change, plus the two results in flight
     // when the register takes the code
     localparam int  DISCARD_WORDS = 42;
 
     localparam real TONE_STEP_RAD = 2.0 * PI * TONE_BIN / SAMPLES;
-    localparam real TONE_RAD_PS   = TONE_STEP_RAD * RATE_HZ * 1.0e-12;
 
     // ------------------------------------------------------------------------
     // State of the latest block
@@ -73,9 +96,14 @@ module trim_search
     real     second [PAIRS];
     real     mean1, mean2, rms1, rms2;
     real     lag_one;
+    real     tone_rad;
+    real     beats;
     real     f_value;
     real     skew_ps;
+    real     response;
     real     residual_ps;
+    real     weight [PAIRS];
+    real     weight_sum;
 
     logic [5:0] code_now = 6'd32;
     int         discard  = 0;
@@ -84,6 +112,21 @@ module trim_search
     realtime    block_time = 0;
     realtime    word_time = 0;
     bit         stalled = 1'b0;
+
+    // ------------------------------------------------------------------------
+    // Pair window
+    // ------------------------------------------------------------------------
+
+    initial begin
+        real x;
+        weight_sum = 0.0;
+        for (int k = 0; k < PAIRS; k++) begin
+            x = 2.0 * PI * k / PAIRS;
+            weight[k] = WINDOW_A0 - WINDOW_A1 * $cos(x) + WINDOW_A2 * $cos(2.0 * x)
+                        - WINDOW_A3 * $cos(3.0 * x);
+            weight_sum += weight[k];
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Stream watch
@@ -171,44 +214,58 @@ module trim_search
     // Block figures
     // ------------------------------------------------------------------------
 
-    // F = E{y1(k-1) y2(k-1) - y1(k) y2(k-1)} with circular products. For a
-    // sine, F = -2 rms1 rms2 sin(w Ts) sin(w skew), so F is negative when
-    // channel 2 samples late, and skew_ps inverts that.
+    // F = E{y1(k-1) y2(k-1) - y1(k) y2(k-1)} with circular products, each
+    // pair weighted by the window. For a sine, F = -2 rms1 rms2 sin(w Ts)
+    // sin(w skew), so F is negative when channel 2 samples late. The tone
+    // frequency comes from the lag-one correlation, cos(w Ts), and beats
+    // counts the cycles a block between the tone and fs/4, positive below.
     task automatic figures();
         real sum1, sum2, power1, power2, lag_sum, f_sum;
-        real a, b, a_next;
+        real a, b, a_next, w;
 
         sum1 = 0.0;
         sum2 = 0.0;
         for (int k = 0; k < PAIRS; k++) begin
-            sum1 += first[k];
-            sum2 += second[k];
+            sum1 += weight[k] * first[k];
+            sum2 += weight[k] * second[k];
         end
-        mean1 = sum1 / PAIRS;
-        mean2 = sum2 / PAIRS;
+        mean1 = sum1 / weight_sum;
+        mean2 = sum2 / weight_sum;
 
         power1 = 0.0;
         power2 = 0.0;
         lag_sum = 0.0;
         f_sum = 0.0;
         for (int k = 0; k < PAIRS; k++) begin
+            w = weight[k];
             a = first[k] - mean1;
             b = second[k] - mean2;
             a_next = first[(k + 1) % PAIRS] - mean1;
-            power1 += a * a;
-            power2 += b * b;
-            lag_sum += a * b + b * a_next;
-            f_sum += a * b - a_next * b;
+            power1 += w * a * a;
+            power2 += w * b * b;
+            lag_sum += w * (a + a_next) * b;
+            f_sum += w * (a - a_next) * b;
         end
-        rms1 = $sqrt(power1 / PAIRS);
-        rms2 = $sqrt(power2 / PAIRS);
+        rms1 = $sqrt(power1 / weight_sum);
+        rms2 = $sqrt(power2 / weight_sum);
         lag_one = (power1 + power2 > 0.0) ? lag_sum / (power1 + power2) : 0.0;
-        f_value = f_sum / PAIRS;
-        if (rms1 > 0.0 && rms2 > 0.0)
-            skew_ps = -f_value / (2.0 * rms1 * rms2 * $sin(TONE_STEP_RAD) * TONE_RAD_PS);
-        else
-            skew_ps = 0.0;
+        if (lag_one > 1.0)
+            lag_one = 1.0;
+        if (lag_one < -1.0)
+            lag_one = -1.0;
+        tone_rad = $acos(lag_one);
+        beats = SAMPLES / (2.0 * PI) * $asin(lag_one);
+        f_value = f_sum / weight_sum;
+        skew_ps = (rms1 > 0.0 && rms2 > 0.0 && tone_rad > 0.0 && tone_rad < PI)
+                  ? -f_value / (2.0 * rms1 * rms2 * $sin(tone_rad) * tone_rad * RATE_HZ * 1.0e-12)
+                  : 0.0;
     endtask
+
+    // change of F that a move of the given number of nominal steps makes on
+    // the tone of the latest block
+    function automatic real predicted_change(input int codes);
+        return -2.0 * rms1 * rms2 * $sin(tone_rad) * tone_rad * RATE_HZ * 1.0e-12 * codes * STEP_PS;
+    endfunction
 
     // F and the skew estimate at one code
     task automatic measure(input logic [5:0] code, output bit ok);
@@ -235,16 +292,22 @@ module trim_search
             return TRIM_NO_TONE;
         end
 
+        if (lag_one > $cos(TONE_STEP_RAD) + LAG_WINDOW)
+            return TRIM_DC;
+        if (lag_one < $cos(TONE_STEP_RAD) - LAG_WINDOW)
+            return TRIM_NEAR_NYQUIST;
+
+        // Near fs/4 the product term at twice the tone beats slowly enough to
+        // pass the window. At fs/4 itself each channel is at its own Nyquist
+        // and F no longer follows the skew.
+        if (beats < BEATS_MIN && beats > -BEATS_MIN)
+            return TRIM_NEAR_QUARTER;
+
         level1_db = 20.0 * $log10(rms1 / tone_rms);
         level2_db = 20.0 * $log10(rms2 / tone_rms);
         if (level1_db > LEVEL_DB || level1_db < -LEVEL_DB
             || level2_db > LEVEL_DB || level2_db < -LEVEL_DB)
             return TRIM_TONE_LEVEL;
-
-        if (lag_one > $cos(TONE_STEP_RAD) + LAG_WINDOW)
-            return TRIM_DC;
-        if (lag_one < $cos(TONE_STEP_RAD) - LAG_WINDOW)
-            return TRIM_NEAR_NYQUIST;
         return TRIM_OK;
     endfunction
 
@@ -261,19 +324,20 @@ module trim_search
     endtask
 
     // present_code is the code in the trim register when the search starts,
-    // 32 after reset. The trim tone is 4093/16384 of the 20 MS/s rate, of
+    // 32 after reset. The trim tone is 4087/16384 of the 20 MS/s rate, of
     // amplitude_codes. Every status but ok and out_of_range leaves
     // present_code in the register.
     task automatic search(input real amplitude_codes, input logic [5:0] present_code,
                           output trim_status_t status, output logic [5:0] code);
         bit         ok;
-        real        skew_present, moved;
+        real        f_present, expected;
         real        f_low, f_high, skew_low;
         logic [5:0] far, trial;
 
         code_now = present_code;
         discard = DISCARD_WORDS;
         code = present_code;
+        response = 0.0;
         residual_ps = 0.0;
 
         // tone at the present code
@@ -286,18 +350,24 @@ module trim_search
         if (status != TRIM_OK)
             return;
 
-        // A tone that folds from fs - fin gives the same codes but turns the
-        // skew round, so the code must move the estimate the right way.
-        skew_present = skew_ps;
+        // A tone that folds from fs - fin gives the same codes, but the skew
+        // moves its phase (fs - fin)/fin times as far the other way, so F
+        // must follow a far code by about the change expected of this tone.
+        f_present = f_value;
         far = (present_code >= 6'd32) ? 6'd0 : 6'd63;
+        expected = predicted_change(int'(far) - int'(present_code));
         measure(far, ok);
         if (!ok) begin
             give_up(TRIM_NO_STREAM, present_code, status, code);
             return;
         end
-        moved = (far > present_code) ? skew_ps - skew_present : skew_present - skew_ps;
-        if (moved < -ALIAS_PS) begin
+        response = (f_value - f_present) / expected;
+        if (response <= -RESPONSE_MIN) begin
             give_up(TRIM_ALIASED, present_code, status, code);
+            return;
+        end
+        if (response < RESPONSE_MIN) begin
+            give_up(TRIM_NO_RESPONSE, present_code, status, code);
             return;
         end
 

@@ -58,3 +58,18 @@ def test_stray_line_fails():
 def test_every_bench_case_is_listed():
     bench = (ROOT / "tests" / "model" / "tb_trim_search.sv").read_text()
     assert set(routine_cases.CASES) == set(re.findall(r'case_name == "(\w+)"', bench))
+
+
+BEATS = """pass: beat_8_25_phase_0 status ok, register 40, 8.250 beats, start phase 4.038 rad, skew +6.0 ps, estimate 6.737 ps, bias on held values 0.0107 ps
+miss: beat_8_25_phase_1 status near_quarter, register 40, 7.250 beats, start phase 4.823 rad, skew -6.0 ps, estimate -4.574 ps, bias on held values 0.1090 ps
+pass: beat_8_25_phase_2 status ok, register 40, 8.250 beats, start phase 5.609 rad, skew +6.0 ps, estimate 5.698 ps, bias on held values -0.0113 ps
+pass: beat_8_25_phase_3 status ok, register 40, 8.250 beats, start phase 0.111 rad, skew -6.0 ps, estimate -7.137 ps, bias on held values -0.0551 ps
+done: beat_8_25
+"""
+
+
+def test_phase_lines_of_a_tone_case():
+    results = routine_cases.judge("beat_8_25", 4, 0, BEATS)
+    assert [verdict for verdict, _ in results] == ["pass", "miss", "pass", "pass"]
+    with pytest.raises(ValueError):
+        routine_cases.judge("beat_8_25", 4, 0, BEATS.replace("pass: beat_8_25_phase_3", "beat_8_25_phase_3"))

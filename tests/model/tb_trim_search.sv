@@ -21,10 +21,22 @@ module tb_trim_search;
 
     localparam real PI       = 3.14159265358979323846;
     localparam real RATE_HZ  = 20.0e6;
-    localparam real TONE_HZ  = 4093.0 / 16384.0 * RATE_HZ;
+    localparam int  SAMPLES  = 16384;
+    localparam real TONE_BIN = 4087.0;
+    localparam real TONE_HZ  = TONE_BIN / SAMPLES * RATE_HZ;
 
     // from the edge where ck falls to the clk edge that reads its word
     localparam real LATENCY_NS = 14 * 6.25 - 4.7;
+
+    // first fall of ck1, and the start of one block after the end of the
+    // one before when the code stays
+    localparam real CK1_FALL_NS = 32.825;
+    localparam real BLOCK_GAP_NS = (SAMPLES + 42) * 50.0;
+
+    // Window bias on the held values, and the band of one block's estimate
+    // on the codes, about four times its spread at the programmed tone
+    localparam real BIAS_PS     = 0.1;
+    localparam real ESTIMATE_PS = 3.0;
 
     string case_name, params;
     real   amplitude_codes, amplitude_v;
@@ -71,6 +83,84 @@ module tb_trim_search;
             routine.next_word(word, seen);
         while (seen !== channel);
     endtask
+
+    // tone at beats cycles a block from fs/4, below it when beats is positive
+    function automatic real beat_hz(input real beats);
+        return (SAMPLES / 4.0 - beats) / SAMPLES * RATE_HZ;
+    endfunction
+
+    function automatic real wrap(input real phase_rad);
+        return phase_rad - 2.0 * PI * $floor(phase_rad / (2.0 * PI));
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Held values of the model
+    // ------------------------------------------------------------------------
+
+    // The model's held values before quantisation, recorded while a block
+    // is captured, give F of the routine on the exact tone. The record is
+    // read 1 ps after the sampling edge so that the model has written it.
+    bit      recording = 1'b0;
+    real     held1 [$];
+    real     held2 [$];
+    realtime held_time1 [$];
+    realtime held_time2 [$];
+
+    always @(negedge ck1) begin
+        if (recording) begin
+            #0.001;
+            held1.push_back(model.held_lsb1);
+            held_time1.push_back($realtime - 0.001);
+        end
+    end
+
+    always @(negedge ck2) begin
+        if (recording) begin
+            #0.001;
+            held2.push_back(model.held_lsb2);
+            held_time2.push_back($realtime - 0.001);
+        end
+    end
+
+    task automatic start_record();
+        held1.delete();
+        held2.delete();
+        held_time1.delete();
+        held_time2.delete();
+        recording = 1'b1;
+    endtask
+
+    // Replaces the codes of the latest block with the held values and forms
+    // the routine's figures on them.
+    task automatic figures_on_held();
+        realtime start;
+        int      index1, index2;
+
+        recording = 1'b0;
+        start = routine.block_time - LATENCY_NS;
+        index1 = -1;
+        index2 = -1;
+        foreach (held_time1[k])
+            if (held_time1[k] > start - 1.0 && held_time1[k] < start + 1.0)
+                index1 = k;
+        foreach (held_time2[k])
+            if (held_time2[k] > start + 49.0 && held_time2[k] < start + 51.0)
+                index2 = k;
+        if (index1 < 0 || index2 < 0 || held1.size() < index1 + SAMPLES / 2
+            || held2.size() < index2 + SAMPLES / 2)
+            $fatal(1, "tb_trim_search: no held values for the block of %s", case_name);
+        for (int k = 0; k < SAMPLES / 2; k++) begin
+            routine.first[k] = held1[index1 + k];
+            routine.second[k] = held2[index2 + k];
+        end
+        routine.figures();
+    endtask
+
+    // phase of the tone at the first sample of the latest block
+    function automatic real block_phase();
+        return wrap(2.0 * PI * model.tone_frequency_hz * (routine.block_time - LATENCY_NS) * 1.0e-9
+                    + model.tone_phase_rad);
+    endfunction
 
     // ------------------------------------------------------------------------
     // Zero skew over 16 start phases
@@ -241,7 +331,7 @@ module tb_trim_search;
         case (expected)
             TRIM_DC:           model.set_tone(0.0, 0.0, 0.0, 0.3);
             TRIM_NEAR_NYQUIST: tone(8150.0 / 16384.0 * RATE_HZ, 0.5);
-            TRIM_ALIASED:      tone((16384.0 - 4093.0) / 16384.0 * RATE_HZ, 0.5);
+            TRIM_ALIASED:      tone((SAMPLES - TONE_BIN) / SAMPLES * RATE_HZ, 0.5);
             TRIM_NO_TONE:      model.set_tone(0.0, 0.0, 0.0, 0.0);
             default:           model.set_tone(amplitude_v * 0.5, TONE_HZ, 0.5, 0.0);
         endcase
@@ -251,6 +341,149 @@ module tb_trim_search;
         report(status == expected && code == 6'd40 && trim == 6'd40,
                $sformatf("refuse_%s status %s, code %0d, register %0d", status_name(expected),
                          status_name(status), code, trim));
+    endtask
+
+    // A trim path that does not move the instant, as when the buffer of
+    // channel 2 holds one tap
+    task automatic refuse_no_response();
+        trim_status_t status;
+        logic [5:0]   code;
+
+        tone(TONE_HZ, 0.5);
+        for (int k = 0; k < 64; k++)
+            model.vctrl2_v[k] = model.vctrl2_v[32];
+        routine.write_code(6'd40);
+        routine.search(amplitude_codes, 6'd40, status, code);
+        report(status == TRIM_NO_RESPONSE && code == 6'd40 && trim == 6'd40,
+               $sformatf("refuse_no_response status %s, code %0d, register %0d, response %.3f",
+                         status_name(status), code, trim, routine.response));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Tones off the programmed bin
+    // ------------------------------------------------------------------------
+
+    // Four blocks of one tone with start phases a quarter of pi apart, the
+    // first one where it falls. Each block runs the routine's tone check;
+    // an accepted tone must keep the window's bias on the held values within
+    // BIAS_PS and the estimate on the codes within ESTIMATE_PS of the skew,
+    // which alternates between +6 and -6 ps. A refused tone must leave the
+    // register alone.
+    task automatic beat_phases(input string label, input real frequency_hz, input bit accepted);
+        trim_status_t status;
+        logic [5:0]   code;
+        real          first_phase, phase, truth, f_value, estimate, bias;
+        realtime      next_start;
+        bit           passed;
+
+        model.noise_on = 1'b0;
+        routine.write_code(6'd40);
+        for (int k = 0; k < 4; k++) begin
+            truth = (k % 2 == 0) ? 6.0 : -6.0;
+            model.bench_skew_ps = truth - model.tau2_ps(6'd40);
+            if (k == 0)
+                tone(frequency_hz, 0.0);
+            else
+                tone(frequency_hz, wrap(first_phase + k * PI / 4.0
+                                        - 2.0 * PI * frequency_hz * next_start * 1.0e-9));
+
+            // one block either way: an accepted tone is measured and
+            // checked, a refused one goes through the search
+            start_record();
+            if (accepted) begin
+                measure(6'd40, f_value, estimate);
+                status = routine.tone_status(amplitude_codes);
+                code = trim;
+            end else
+                routine.search(amplitude_codes, 6'd40, status, code);
+            estimate = routine.skew_ps;
+            phase = block_phase();
+            next_start = routine.block_time - LATENCY_NS + BLOCK_GAP_NS;
+            if (k == 0)
+                first_phase = phase;
+            figures_on_held();
+            bias = routine.skew_ps - truth;
+
+            if (accepted)
+                passed = status == TRIM_OK && bias <= BIAS_PS && bias >= -BIAS_PS
+                         && estimate - truth <= ESTIMATE_PS && estimate - truth >= -ESTIMATE_PS;
+            else
+                passed = status == TRIM_NEAR_QUARTER && code == 6'd40 && trim == 6'd40;
+            report(passed, $sformatf("%s_phase_%0d status %s, register %0d, %.3f beats, start phase %.3f rad, skew %+.1f ps, estimate %.3f ps, bias on held values %.4f ps",
+                                     label, k, status_name(status), trim, routine.beats, phase, truth,
+                                     estimate, bias));
+        end
+    endtask
+
+    // A tone exactly at fs/4 puts each channel on its own Nyquist. The
+    // sample phases are kept off the points where one channel sees nothing.
+    task automatic quarter_rate();
+        trim_status_t status;
+        logic [5:0]   code;
+        real          phase;
+
+        routine.write_code(6'd40);
+        for (int k = 0; k < 4; k++) begin
+            phase = (2 * k + 1) * PI / 8.0;
+            tone(RATE_HZ / 4.0, wrap(phase - 2.0 * PI * RATE_HZ / 4.0 * CK1_FALL_NS * 1.0e-9));
+            routine.search(amplitude_codes, 6'd40, status, code);
+            report(status == TRIM_NEAR_QUARTER && code == 6'd40 && trim == 6'd40,
+                   $sformatf("quarter_rate_phase_%0d status %s, code %0d, register %0d, sample phase %.3f rad, %.3f beats",
+                             k, status_name(status), code, trim, phase, routine.beats));
+        end
+    endtask
+
+    // fs - fin folds onto the programmed tone
+    task automatic aliased_phases();
+        trim_status_t status;
+        logic [5:0]   code;
+
+        routine.write_code(6'd40);
+        model.bench_skew_ps = -model.tau2_ps(6'd32);
+        for (int k = 0; k < 4; k++) begin
+            tone((SAMPLES - TONE_BIN) / SAMPLES * RATE_HZ, k * PI / 4.0);
+            routine.search(amplitude_codes, 6'd40, status, code);
+            report(status == TRIM_ALIASED && code == 6'd40 && trim == 6'd40,
+                   $sformatf("aliased_phase_%0d status %s, code %0d, register %0d, response %.3f",
+                             k, status_name(status), code, trim, routine.response));
+        end
+    endtask
+
+    // The programmed tone 60 ppm fast and 60 ppm slow, each with the bias
+    // on the held values and a whole search whose zero sits a tenth of a
+    // step above code 27.
+    task automatic off_bin_60ppm();
+        trim_status_t status;
+        logic [5:0]   code;
+        real          frequency_hz, f_value, estimate, bias, step;
+
+        for (int k = 0; k < 2; k++) begin
+            frequency_hz = TONE_HZ * ((k == 0) ? 1.0 + 60.0e-6 : 1.0 - 60.0e-6);
+
+            model.noise_on = 1'b0;
+            tone(frequency_hz, 0.9);
+            model.bench_skew_ps = 6.0 - model.tau2_ps(6'd32);
+            start_record();
+            measure(6'd32, f_value, estimate);
+            status = routine.tone_status(amplitude_codes);
+            estimate = routine.skew_ps;
+            figures_on_held();
+            bias = routine.skew_ps - 6.0;
+            report(status == TRIM_OK && bias <= BIAS_PS && bias >= -BIAS_PS
+                   && estimate - 6.0 <= ESTIMATE_PS && estimate - 6.0 >= -ESTIMATE_PS,
+                   $sformatf("off_bin_%s_60ppm_bias status %s, %.3f beats, skew +6.0 ps, estimate %.3f ps, bias on held values %.4f ps",
+                             (k == 0) ? "fast" : "slow", status_name(status), routine.beats, estimate, bias));
+
+            model.noise_on = 1'b1;
+            step = model.tau2_ps(6'd28) - model.tau2_ps(6'd27);
+            model.bench_skew_ps = -(model.tau2_ps(6'd27) + 0.1 * step);
+            routine.write_code(6'd32);
+            routine.search(amplitude_codes, 6'd32, status, code);
+            report(status == TRIM_OK && code == 6'd27 && trim == 6'd27,
+                   $sformatf("off_bin_%s_60ppm_search status %s, code %0d for 27, skew %.3f ps, estimate %.3f ps",
+                             (k == 0) ? "fast" : "slow", status_name(status), code, shift_ps(trim),
+                             routine.residual_ps));
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -317,6 +550,14 @@ module tb_trim_search;
         else if (case_name == "refuse_aliased")      refuse(TRIM_ALIASED);
         else if (case_name == "refuse_no_tone")      refuse(TRIM_NO_TONE);
         else if (case_name == "refuse_tone_level")   refuse(TRIM_TONE_LEVEL);
+        else if (case_name == "refuse_no_response")  refuse_no_response();
+        else if (case_name == "beat_2_25")           beat_phases("beat_2_25", beat_hz(2.25), 1'b0);
+        else if (case_name == "beat_2_75")           beat_phases("beat_2_75", beat_hz(2.75), 1'b0);
+        else if (case_name == "beat_8_25")           beat_phases("beat_8_25", beat_hz(8.25), 1'b1);
+        else if (case_name == "beat_8_25_above")     beat_phases("beat_8_25_above", beat_hz(-8.25), 1'b1);
+        else if (case_name == "quarter_rate")        quarter_rate();
+        else if (case_name == "aliased_phases")      aliased_phases();
+        else if (case_name == "off_bin_60ppm")       off_bin_60ppm();
         else if (case_name == "no_stream")           no_stream();
         else if (case_name == "out_of_range_late")   out_of_range(150.0);
         else if (case_name == "out_of_range_early")  out_of_range(-150.0);
