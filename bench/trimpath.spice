@@ -95,11 +95,13 @@ rbleed2n top2n    bleed    1e12
 
 * In hold the switches' gate, discharge and boost nodes sit at 0 V and the
 * top plates near 0.3 V, set by leakage. At -40 C the seeded points still
-* needed gmin stepping without these nodesets.
+* needed gmin stepping without these nodesets. ckd, at 0 V in hold, joined
+* them when every point at -40 C fell back to gmin stepping again.
 .nodeset v(xsampler.xs1p.g)=0 v(xsampler.xs1p.x1)=0 v(xsampler.xs1p.x2)=0
 + v(xsampler.xs1p.cb)=0 v(xsampler.xs1n.g)=0 v(xsampler.xs1n.x1)=0
 + v(xsampler.xs1n.x2)=0 v(xsampler.xs1n.cb)=0 v(xsampler.xs2p.g)=0
 + v(xsampler.xs2p.x1)=0 v(xsampler.xs2p.x2)=0 v(xsampler.xs2p.cb)=0
 + v(xsampler.xs2n.g)=0 v(xsampler.xs2n.x1)=0 v(xsampler.xs2n.x2)=0
-+ v(xsampler.xs2n.cb)=0
++ v(xsampler.xs2n.cb)=0 v(xsampler.xs1p.ckd)=0 v(xsampler.xs1n.ckd)=0
++ v(xsampler.xs2p.ckd)=0 v(xsampler.xs2n.ckd)=0
 .nodeset v(top1p)=0.3 v(top1n)=0.3 v(top2p)=0.3 v(top2n)=0.3

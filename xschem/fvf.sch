@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} -20 -80 0 0 {name=lmtg lab=nb}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=lmts lab=vssa}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=lmtb lab=vssa}
 T {tail 3.5 uA} -40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=MA1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=MA1 L=10 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=la1d lab=am}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=la1g lab=fb}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=la1s lab=tail}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=la1b lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MA2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 -220 0 0 {name=MA2 L=10 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -118,8 +118,9 @@ C {devices/lab_pin.sym} 180 -220 0 0 {name=la2g lab=vin}
 C {devices/lab_pin.sym} 220 -190 0 1 {name=la2s lab=tail}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=la2b lab=vssa}
 T {long L: high Vgs, so the pair keeps
-its drain headroom at code 63} 60 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -320 0 0 {name=MA3 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+its drain headroom at code 63; 50 um2 a side
+for 0.5 mV sigma, so Vctrl2 - Vctrl1 stays near 1.4 mV} 60 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -320 0 0 {name=MA3 L=10 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +128,7 @@ C {devices/lab_pin.sym} 20 -290 0 1 {name=la3d lab=am}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=la3g lab=am}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=la3s lab=vdda}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=la3b lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -320 0 0 {name=MA4 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -320 0 0 {name=MA4 L=10 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +137,8 @@ C {devices/lab_pin.sym} 180 -320 0 0 {name=la4g lab=am}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=la4s lab=vdda}
 C {devices/lab_pin.sym} 220 -320 0 1 {name=la4b lab=vdda}
 T {lvt load: am near 1.07 V leaves the pair
-0.4 V of drain headroom} 260 -300 0 0 0.2 0.2 {}
+0.4 V of drain headroom; 100 um2 a side,
+because at 16 um2 the load set most of the offset} 260 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -320 0 0 {name=MA5 L=4 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -145,7 +147,7 @@ C {devices/lab_pin.sym} 520 -290 0 1 {name=la5d lab=g1}
 C {devices/lab_pin.sym} 480 -320 0 0 {name=la5g lab=o1}
 C {devices/lab_pin.sym} 520 -350 0 1 {name=la5s lab=vdda}
 C {devices/lab_pin.sym} 520 -320 0 1 {name=la5b lab=vdda}
-T {twice MA3 at twice its current} 560 -300 0 0 0.2 0.2 {}
+T {twice the W/L of MA3 at twice its current} 560 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MA6 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,11 +163,12 @@ C {devices/lab_pin.sym} 700 -220 0 0 {name=lrz2 lab=zm}
 C {devices/lab_pin.sym} 680 -250 0 0 {name=lrz3 lab=vssa}
 T {29 kOhm, above 1/gm of MA5: the Miller
 zero moves into the left half-plane} 740 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -120 0 0 {name=CM model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -120 0 0 {name=CM model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -150 0 0 {name=lcm1 lab=zm}
 C {devices/lab_pin.sym} 700 -90 0 0 {name=lcm2 lab=o1}
-T {1.3 pF Miller cap, outer loop
-crossover 2.3 MHz} 740 -130 0 0 0.2 0.2 {}
+T {2.5 pF Miller cap, outer loop crossover
+1.1 MHz: the larger load mirror puts a pole
+near 4 MHz at am} 740 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RS W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -280 0 0 {name=lrs1 lab=vout}
 C {devices/lab_pin.sym} 1000 -220 0 0 {name=lrs2 lab=fb}
