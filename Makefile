@@ -28,7 +28,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 export TMPDIR := /tmp
 
 .PHONY: all setup netlists rtl synth gates routed full test unit logic signoff pending clean
-.PHONY: full256 mismatch crossed layout skew32 plots
+.PHONY: full256 mismatch crossed layout skew32 skew_kick skew_groups plots floating
 
 # ----------------------------------------------------------------------------
 # Main job: the whole converter at typical
@@ -170,9 +170,30 @@ mismatch: setup netlists layout rtl synth gates
 	signoff sim signoff/almtic.toml comp --corner tt --samples 30 --at vcm=0.03,0.3,0.6 | tee $(BUILD)/mismatch_comp.log
 	signoff sim signoff/almtic.toml gain --corner tt --samples 30 | tee $(BUILD)/mismatch_gain.log
 
+# comparator offset behind the extracted sampler with its top plates
+# floating, over the 30 seeds of the comp bench
+floating: setup netlists layout
+	signoff sim signoff/extra/floating.toml comp_float --corner tt --samples 30 -j 2 \
+	    --out $(BUILD)/signoff/floating.sim.comp_float | tee $(BUILD)/floating_tt.log
+
 # channel 2 against channel 1 at code 32 over 30 seeds, extracted sampler
 skew32: setup netlists layout
 	signoff sim signoff/extra/long.toml skew32 --corner tt --samples 30 --out $(BUILD)/signoff/long.sim.skew32 | tee $(BUILD)/skew32_tt.log
+
+# the same with the other channel sampling 50 ns before each measured edge
+skew_kick: setup netlists layout
+	signoff sim signoff/extra/long.toml skew_kick --corner tt --samples 30 -j $(JOBS) \
+	    --out $(BUILD)/signoff/long.sim.skew_kick | tee $(BUILD)/skew_kick_tt.log
+
+# the same 30 seeds with the mismatch of one device group at a time
+SKEW_GROUPS := reference clock buffers enable gate discharge switch boost
+skew_groups: setup netlists layout
+	@mkdir -p $(BUILD)/skew_groups
+	@for group in all $(SKEW_GROUPS); do \
+	    signoff sim signoff/extra/long.toml skew32 --corner tt --samples 30 -j $(JOBS) -D group=$$group \
+	        --out $(BUILD)/skew_groups/$$group > $(BUILD)/skew_groups/$$group.log || exit 1; \
+	    head -n 1 $(BUILD)/skew_groups/$$group.log; done
+	$(PYTHON) scripts/skew_groups.py $(BUILD)/skew_groups $(SKEW_GROUPS) | tee $(BUILD)/skew_groups.log
 
 # datasheet plots from the sign-off run of make test
 plots:
@@ -194,13 +215,17 @@ clean:
 # Real-number model, trim routine and model records
 # ----------------------------------------------------------------------------
 
-# PARAMS is a parameter file of the model, one corner
-PARAMS     ?= tests/cases/model_curve.txt
+# The records read the parameters of a model bench run at CORNER, by
+# default the sign-off run's. MODEL_RUN can name the --out folder of a
+# signoff sim run of the model bench instead.
+CORNER     ?= tt
+MODEL_RUN  ?= $(BUILD)/signoff/almtic
+PARAMS     := $(MODEL_RUN)/spec/model/$(CORNER)/model.params
 MODEL_SV   := model/plusargs_pkg.sv model/trim_search.sv model/almtic_model.sv model/almtic_clocks.sv
 MODEL_VVP  := $(BUILD)/model/search_top.vvp $(BUILD)/model/image_top.vvp
 ROUTINE    := $(BUILD)/model/tb_trim_search.vvp
 
-.PHONY: model routine density model_spectrum
+.PHONY: model routine density model_spectrum params
 
 model: $(MODEL_VVP)
 
@@ -216,14 +241,21 @@ $(ROUTINE): tests/model/tb_trim_search.sv $(MODEL_SV)
 routine: $(ROUTINE)
 	$(PYTHON) scripts/routine_cases.py $(ROUTINE) tests/cases/model_linear.txt
 
-density: model
+# a file of another corner, or none, stops the record
+params:
+	@test -s $(PARAMS) || { echo "no model bench run at $(CORNER): $(PARAMS) is missing;" \
+	    "run signoff sim signoff/almtic.toml model --corner $(CORNER) --out DIR and give MODEL_RUN=DIR"; exit 1; }
+	@grep -q "^# Almtic model parameters at $(CORNER)," $(PARAMS) || \
+	    { echo "$(PARAMS) is not a model bench run at $(CORNER)"; exit 1; }
+
+density: model params
 	@echo "Code density of the model, not of transistors, parameters $(PARAMS)"
 	vvp -n $(BUILD)/model/image_top.vvp +params=$(PARAMS) +samples=1048576 +tone_hz=1.1e6 \
 	    +level_dbfs=0.5 +out=$(BUILD)/model/density_codes.txt
 	$(PYTHON) scripts/code_density.py $(BUILD)/model/density_codes.txt doc/plots/model_density.png
 
 # the routine sets the code at a bench skew of +50 ps, then the record runs there
-model_spectrum: model
+model_spectrum: model params
 	@echo "Spectrum of the model, not of transistors, parameters $(PARAMS)"
 	vvp -n $(BUILD)/model/search_top.vvp +params=$(PARAMS) +skew_ps=50 > $(BUILD)/model/spectrum_search.log
 	@cat $(BUILD)/model/spectrum_search.log

@@ -1,13 +1,14 @@
 Almtic model bench: channel 2 sampling instant against Vctrl
 * ============================================================================
-* model_sampler.sp   Sampler instant at five Vctrl values, model bench
+* model_sampler.sp   Sampler instant and Ron at five trim codes, model bench
 * ============================================================================
 
 .include $ROOT/spice/sampler.spice
+.include $ROOT/spice/trimdac.spice
 .include $ROOT/bench/trimpath.spice
 
-* tap voltages of this run, written by the model bench
-.include taps.spice
+* trim codes of this run, written by the model bench
+.include codes.spice
 
 * ----------------------------------------------------------------------------
 * Simulator options
@@ -17,20 +18,18 @@ Almtic model bench: channel 2 sampling instant against Vctrl
 .options klu trtol=1e6 reltol=1e-5
 
 * ----------------------------------------------------------------------------
-* Vctrl buffers fed from DC taps
+* Trim code and trim DAC
 * ----------------------------------------------------------------------------
 
-* Each line is driven by its own buffer, as in the trim DAC, so the boost
-* capacitors' recharge is the buffer's. The names inside xtrim are those of
-* trimdac, which the operating-point seeding expects.
-.subckt tapbuffers tap1 tap2 vctrl1 vctrl2 vdda vssa
-xbuf1    tap1     vctrl1   vdda     vssa     fvf
-xbuf2    tap2     vctrl2   vdda     vssa     fvf
-.ends tapbuffers
+vtrim0   trim0    0        0
+vtrim1   trim1    0        0
+vtrim2   trim2    0        0
+vtrim3   trim3    0        0
+vtrim4   trim4    0        0
+vtrim5   trim5    0        0
 
-vtap1    tap1     0        {ref_tap}
-vtap2    tap2     0        {ref_tap}
-xtrim    tap1     tap2     vctrl1   vctrl2   vdda     vssa     tapbuffers
+* channel 1 at tap 32, channel 2 at the code of each point
+xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
 
 .control
 op
@@ -119,25 +118,31 @@ while i < 6
 end
 
 * ----------------------------------------------------------------------------
-* Channel 2 at five Vctrl values
+* Channel 2 at five codes
 * ----------------------------------------------------------------------------
 
-* Rising and falling ramps at each value give its own pedestal. The Vctrl
+* Rising and falling ramps at each code give its own pedestal. The Vctrl
 * printed is the operating point's, as the trim DAC DC run gives it.
 alter vck1src pulse = [ 0 $&logic $&never 100p 100p 24.9n 100n ]
 alter vck2src pulse = [ 0 $&logic $&first 100p 100p 24.9n 100n ]
 let t0 = edge + delay - half
 let t1 = edge + delay + half
-let taps = vector(5)
-let taps[0] = tap_0
-let taps[1] = tap_1
-let taps[2] = tap_2
-let taps[3] = tap_3
-let taps[4] = tap_4
+let codes = vector(5)
+let codes[0] = code_0
+let codes[1] = code_1
+let codes[2] = code_2
+let codes[3] = code_3
+let codes[4] = code_4
 let point = 0
 while point < 5
-  let level = taps[point]
-  alter vtap2 dc = $&level
+  let rest = codes[point]
+  let bit = 0
+  while bit < 6
+    let level = logic*(rest % 2)
+    alter vtrim$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
   let pass = 0
   while pass < 2
     let dir = 1 - 2*pass
@@ -156,6 +161,41 @@ while point < 5
     destroy all
     let pass = pass + 1
   end
+  let point = point + 1
+end
+
+* ----------------------------------------------------------------------------
+* Ron and gate-source of the channel 2 p switch at the five codes
+* ----------------------------------------------------------------------------
+
+* Flat 0.6 V input, ck2 tracking from 1 ns. A 20 uA probe into the top plate
+* from 15 to 25 ns gives Ron, and the model bench takes the switch's threshold
+* from Ron against gate-source. The clock rises on the time grid's corners.
+save v(top2p) v(vinp) v(vctrl2) v(xsampler.xs2p.g)
+alter vinpsrc pwl = [ 0 $&mid 1 $&mid ]
+alter vinnsrc pwl = [ 0 $&mid 1 $&mid ]
+alter iprobe pwl = [ 0 0 15n 0 15.1n 20u 25n 20u 25.1n 0 1 0 ]
+let point = 0
+while point < 5
+  let rest = codes[point]
+  let bit = 0
+  while bit < 6
+    let level = logic*(rest % 2)
+    alter vtrim$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  tran 0.1n 25.05n 0 $&tmax
+  meas tran ra find v(top2p) at=14.9n
+  meas tran rb find v(top2p) at=24.9n
+  meas tran ia find v(vinp) at=14.9n
+  meas tran ib find v(vinp) at=24.9n
+  meas tran gate find v(xsampler.xs2p.g) at=14.9n
+  meas tran vc2 find v(vctrl2) at=14.9n
+  let ron = ((rb - ib) - (ra - ia))/20u
+  let vgs = gate - ia
+  echo "ron $&point $&ron $&vgs $&vc2" >> held.txt
+  destroy all
   let point = point + 1
 end
 rusage everything

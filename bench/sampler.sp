@@ -1,22 +1,27 @@
-* Almtic sampler: switch gate-source at both ends of the Vctrl window
+* Almtic sampler: switch gate-source and device stress at both ends of the Vctrl window
 * ============================================================================
-* sampler.sp   Largest switch gate-source, extracted sampler alone
+* sampler.sp   Extracted sampler fed by the trim DAC, full-scale input
 * ============================================================================
 
+.include $ROOT/spice/trimdac.spice
+
 * ----------------------------------------------------------------------------
-* Supplies and Vctrl
+* Supplies, trim code and trim DAC
 * ----------------------------------------------------------------------------
 
 vsupply  vdda_src 0        {vdd}
 rsupply  vdda_src vdda     1
 vground  vssa     0        0
 
-* Vctrl from the supply through 1 kOhm, as the trim DAC's buffers are not
-* part of this configuration. The control block sets both ends of the window.
-vctrl1src vctrl1_src 0     {0.68*vdd}
-vctrl2src vctrl2_src 0     {0.68*vdd}
-rctrl1   vctrl1_src vctrl1 1k
-rctrl2   vctrl2_src vctrl2 1k
+vtrim0   trim0    0        0
+vtrim1   trim1    0        0
+vtrim2   trim2    0        0
+vtrim3   trim3    0        0
+vtrim4   trim4    0        0
+vtrim5   trim5    0        0
+
+* channel 1 at tap 32, channel 2 at the code that the control block sets
+xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
 
 * ----------------------------------------------------------------------------
 * Full-scale differential input and sampling clocks
@@ -56,21 +61,60 @@ rbleed1n top1n    bleed    1e12
 rbleed2p top2p    bleed    1e12
 rbleed2n top2n    bleed    1e12
 
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
+* As in the trim bench, one cold operating point seeds the buffers' amplifier
+* nodes, so that the two runs start without gmin stepping.
+.param ns_am1   = 1.0   ns_o11   = 1.0   ns_x1    = 0.75  ns_tail1 = 0.5
+.param ns_am2   = 1.0   ns_o12   = 1.0   ns_x2    = 0.75  ns_tail2 = 0.5
+.param nf_am1   = 0     nf_o11   = 0     nf_x1    = 0     nf_tail1 = 0
+.param nf_am2   = 0     nf_o12   = 0     nf_x2    = 0     nf_tail2 = 0
+.nodeset v(xtrim.xbuf1.am)={ns_am1+nf_am1} v(xtrim.xbuf1.o1)={ns_o11+nf_o11}
++ v(xtrim.xbuf1.x)={ns_x1+nf_x1} v(xtrim.xbuf1.tail)={ns_tail1+nf_tail1}
+.nodeset v(xtrim.xbuf2.am)={ns_am2+nf_am2} v(xtrim.xbuf2.o1)={ns_o12+nf_o12}
++ v(xtrim.xbuf2.x)={ns_x2+nf_x2} v(xtrim.xbuf2.tail)={ns_tail2+nf_tail2}
+
 .control
-save v(vinp) v(vinn) v(top1p) v(top1n) v(top2p) v(top2n)
-+ v(xsampler.xs1p.g) v(xsampler.xs1n.g) v(xsampler.xs2p.g) v(xsampler.xs2n.g)
+op
+let am1 = v(xtrim.xbuf1.am)
+let o11 = v(xtrim.xbuf1.o1)
+let x1 = v(xtrim.xbuf1.x)
+let tail1 = v(xtrim.xbuf1.tail)
+let am2 = v(xtrim.xbuf2.am)
+let o12 = v(xtrim.xbuf2.o1)
+let x2 = v(xtrim.xbuf2.x)
+let tail2 = v(xtrim.xbuf2.tail)
+foreach node am1 o11 x1 tail1 am2 o12 x2 tail2
+  let coarse = floor($node*1e4)/1e4
+  let fine = $node - coarse
+  alterparam ns_$node = $&coarse
+  alterparam nf_$node = $&fine
+end
+reset
+destroy all
+
+* Every node is saved, so that scripts/device_stress.py finds each device of
+* the switch's netlist in the rawfiles.
+save all
 
 * ----------------------------------------------------------------------------
 * Both ends of the Vctrl window
 * ----------------------------------------------------------------------------
 
+* code 0 sets every trim bit low, code 63 every bit high
 let logic = @vsupply[dc]
 let worst = 0
-foreach share 0.68 0.83
-  let level = $share*logic
-  alter vctrl1src dc = $&level
-  alter vctrl2src dc = $&level
+foreach code 0 63
+  let level = logic*$code/63
+  let bit = 0
+  while bit < 6
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
+  end
   tran 0.1n 400n 0 1n
+  write stress_code{$code}.raw
 
   * gate minus the lower of the switch's two sides
   let low1p = (v(vinp) + v(top1p) - abs(v(vinp) - v(top1p)))/2
@@ -81,7 +125,9 @@ foreach share 0.68 0.83
   let gs2p = vecmax(v(xsampler.xs2p.g) - low2p)
   let gs1n = vecmax(v(xsampler.xs1n.g) - low1n)
   let gs2n = vecmax(v(xsampler.xs2n.g) - low2n)
-  echo "vgs at vctrl $&level: $&gs1p $&gs2p $&gs2n $&gs1n"
+  let vc1 = v(vctrl1)[0]
+  let vc2 = v(vctrl2)[0]
+  echo "vgs at code $code, vctrl1 $&vc1, vctrl2 $&vc2: $&gs1p $&gs2p $&gs2n $&gs1n"
   foreach switch gs1p gs2p gs2n gs1n
     if $switch > worst
       let worst = $switch

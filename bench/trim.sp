@@ -38,9 +38,10 @@ xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
 .csparam residual_code_b = -1
 .csparam residual_skew_b = 0
 
-* Ron, top-plate capacitance and Vgs at three codes, which the model bench
-* does not read and turns off
+* Ron, top-plate capacitance and Vgs at three codes, and the device stress
+* runs, which the model bench does not read and turns off
 .csparam ron_runs = 1
+.csparam stress_runs = 1
 
 .control
 op
@@ -181,6 +182,54 @@ while run < 66
   echo "vgs 2 $&gs1 $&gs2 $&gs3 $&gs4" >> held.txt
   destroy all
   let run = run + 1
+end
+
+* ----------------------------------------------------------------------------
+* Device stress at codes 0 and 63
+* ----------------------------------------------------------------------------
+
+* Flat full-scale input, vinp high and vinn low, so that the two channel 2
+* switches see a track start (1 ns) and a hold start (26.05 ns) at each end
+* of the input range. The runs go on to 60 ns, through the boost capacitor's
+* discharge and precharge, and every node is saved in them alone, so that
+* scripts/device_stress.py finds each device of the switch's netlist. The
+* grid gains corners every 0.1 ns to 4 ns, where zb falls after the track
+* start, and every 0.2 ns to 28.9 ns, where the gate discharges: with 1 ns
+* steps there, MPRE's gate-drain read 2.098 V against 2.067 V from a 20 ps
+* run, and zbb overshot to 1.99 V at ff_hot.
+if stress_runs > 0
+  let high = 0.6 + 0.575
+  let low = 0.6 - 0.575
+  alter vinpsrc pwl = [ 0 $&high 1 $&high ]
+  alter vinnsrc pwl = [ 0 $&low 1 $&low ]
+  alter vgrid pwl = [ 0 0 1.000n 1m 1.100n 0 1.200n 1m 1.300n 0 1.400n 1m
+  + 1.500n 0 1.600n 1m 1.700n 0 1.800n 1m 1.900n 0 2.000n 1m 2.100n 0 2.200n 1m
+  + 2.300n 0 2.400n 1m 2.500n 0 2.600n 1m 2.700n 0 2.800n 1m 2.900n 0 3.000n 1m
+  + 3.100n 0 3.200n 1m 3.300n 0 3.400n 1m 3.500n 0 3.600n 1m 3.700n 0 3.800n 1m
+  + 3.900n 0 4.000n 1m 5.000n 0
+  + 25.500n 1m 25.800n 0 26.100n 1m 26.125n 0 26.150n 1m 26.175n 0 26.200n 1m
+  + 26.225n 0 26.250n 1m 26.300n 0 26.350n 1m 26.400n 0 26.450n 1m 26.500n 0
+  + 26.550n 1m 26.600n 0 26.650n 1m 26.700n 0 26.900n 1m 27.100n 0 27.300n 1m
+  + 27.500n 0 27.700n 1m 27.900n 0 28.100n 1m 28.300n 0 28.500n 1m 28.700n 0
+  + 28.900n 1m ]
+  delete all
+  save all
+  foreach code 0 63
+    let rest = $code
+    let bit = 0
+    while bit < 6
+      let level = logic*(rest % 2)
+      alter vtrim$&bit dc = $&level
+      let rest = floor(rest/2)
+      let bit = bit + 1
+    end
+    tran 0.1n 60n 0 $&tmax
+    write stress_code{$code}.raw
+    destroy all
+  end
+  delete all
+  save v(top1p) v(top1n) v(top2p) v(top2n) v(vinp) v(vinn) v(vctrl1) v(vctrl2)
+  + v(xsampler.xs1p.g) v(xsampler.xs1n.g) v(xsampler.xs2p.g) v(xsampler.xs2n.g)
 end
 
 * ----------------------------------------------------------------------------

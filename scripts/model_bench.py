@@ -20,8 +20,8 @@ CODES = 64
 SKEWS_PS = (50.0, -50.0)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# five Vctrl values at the ends and quarters of the tap window, 0.68 to 0.83 of vdda
-TAP_FRACTIONS = (0.68, 0.7175, 0.755, 0.7925, 0.83)
+# the ends and quarters of the trim code range
+TRIM_CODES = (0, 16, 32, 47, 63)
 
 MODEL = ["model/plusargs_pkg.sv", "model/almtic_clocks.sv", "model/almtic_model.sv"]
 MODEL_SOURCES = MODEL + ["model/trim_search.sv", "model/search_top.sv"]
@@ -128,63 +128,90 @@ def instant(vctrl, t0, ramp, rc, vth):
     return t0 + ramp*np.asarray(vctrl) + rc/(np.asarray(vctrl) - vth)
 
 
-def fit_instant(vctrl, shift, step=1e-3):
-    """Least-squares fit of instant() through the sampler points.
+def threshold(ron):
+    """Vctrl at which the switch's gate-source reaches its threshold.
 
-    vth is scanned, and the three linear terms are solved at each value. The
-    scan stops 0.1 V below the lowest Vctrl, where the RC term would bend
-    inside the window.
+    ron holds (Ron, gate-source, Vctrl) of the tracking switch. 1/Ron =
+    beta (Vgs - Vth) gives Vth, and a straight line of Vgs against Vctrl
+    carries it over to Vctrl.
+    """
+    ron = np.asarray(ron, float)
+    if ron.ndim != 2 or ron.shape[0] < 2 or ron.shape[1] != 3:
+        raise BenchError("the threshold needs Ron at two Vctrl values or more")
+    resistance, gate, control = ron.T
+    if np.any(resistance <= 0) or len(set(control.round(6))) != len(control):
+        raise BenchError("Ron is not positive or Vctrl repeats")
+    beta, intercept = np.polyfit(gate, 1/resistance, 1)
+    if beta <= 0:
+        raise BenchError("Ron does not fall with the gate-source voltage")
+    slope, offset = np.polyfit(control, gate, 1)
+    if slope <= 0:
+        raise BenchError("the gate-source voltage does not rise with Vctrl")
+    return (-intercept/beta - offset)/slope
+
+
+def fit_instant(vctrl, shift, vth):
+    """Least-squares fit of instant() through the sampler points at the switch's threshold.
+
+    The threshold is not fitted: fitted freely at tt it ran off to large
+    negative values, where the RC term turns into a parabola that is no
+    longer the switch's. A threshold within 0.1 V of the lowest Vctrl is
+    refused, because the RC term would then bend inside the window.
     """
     vctrl = np.asarray(vctrl, float)
     shift = np.asarray(shift, float)
     if len(vctrl) < 5 or len(set(vctrl.round(6))) != len(vctrl):
         raise BenchError("the fit needs five distinct Vctrl values")
-    best = None
-    for vth in np.arange(0.0, vctrl.min() - 0.1, step):
-        basis = np.column_stack([np.ones_like(vctrl), vctrl, 1/(vctrl - vth)])
-        terms, _, _, _ = np.linalg.lstsq(basis, shift, rcond=None)
-        error = np.sum((basis @ terms - shift)**2)
-        if best is None or error < best[0]:
-            best = (error, terms, vth)
-    if best is None:
-        raise BenchError("no threshold to scan below the lowest Vctrl")
-    error, (t0, ramp, rc), vth = best
+    if not vth < vctrl.min() - 0.1:
+        raise BenchError(f"threshold {vth:.3f} V is not 0.1 V below the lowest Vctrl")
+    basis = np.column_stack([np.ones_like(vctrl), vctrl, 1/(vctrl - vth)])
+    terms, _, _, _ = np.linalg.lstsq(basis, shift, rcond=None)
+    error = basis @ terms - shift
+    t0, ramp, rc = terms
     return {"instant_t0_ps": t0, "instant_ramp_ps_per_v": ramp, "instant_rc_ps_v": rc,
-            "instant_vth_v": vth, "fit_rms_ps": math.sqrt(error/len(vctrl))}
+            "instant_vth_v": vth, "fit_rms_ps": math.sqrt(np.mean(error**2)),
+            "fit_residual_ps": float(np.max(np.abs(error)))}
 
 
 def sampler_points(path):
-    """(Vctrl, shift in ps) of channel 2 at each Vctrl of the sampler run."""
-    cal, rows = [], {}
+    """(Vctrl, shift in ps, [(Ron, gate-source, Vctrl)]) of channel 2 at each code of the sampler run."""
+    cal, rows, ron = [], {}, {}
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
             fields = line.split()
-            if not fields or fields[0] == "vgs":
+            if not fields:
                 continue
             try:
                 values = [float(v) for v in fields[1:]]
             except ValueError:
                 raise BenchError(f"{path} line {number} has a bad number: {line.strip()}")
+            if not all(map(math.isfinite, values)):
+                raise BenchError(f"{path} line {number} is not finite: {line.strip()}")
             if fields[0] == "cal" and len(values) == 3:
                 cal.append(values)
             elif fields[0] == "ch2" and len(values) == 4:
                 point, direction, held, vctrl = values
                 rows.setdefault(int(point), {})[direction > 0] = (held, vctrl)
+            elif fields[0] == "ron" and len(values) == 4 and int(values[0]) not in ron:
+                ron[int(values[0])] = tuple(values[1:])
             else:
                 raise BenchError(f"{path} line {number} not understood: {line.strip()}")
     try:
         measure, pedestal1, reference = ramp_skew.calibration(cal)
     except ramp_skew.InputError as error:
         raise BenchError(f"{path}: {error}")
-    if sorted(rows) != list(range(len(TAP_FRACTIONS))) or any(len(r) != 2 for r in rows.values()):
-        raise BenchError(f"{path}: each Vctrl needs a rising and a falling ramp")
+    points = list(range(len(TRIM_CODES)))
+    if sorted(rows) != points or any(len(r) != 2 for r in rows.values()):
+        raise BenchError(f"{path}: each code needs a rising and a falling ramp")
+    if sorted(ron) != points:
+        raise BenchError(f"{path}: each code needs its Ron run")
     vctrl, shift = [], []
     for point in sorted(rows):
         (rise, level), (fall, _) = rows[point][True], rows[point][False]
         pedestal2 = 0.5*(rise + fall)
         vctrl.append(level)
         shift.append(float(measure(rise - pedestal2 + pedestal1) - measure(reference)))
-    return vctrl, shift
+    return vctrl, shift, [ron[point] for point in points]
 
 
 # ----------------------------------------------------------------------------
@@ -326,7 +353,6 @@ def main():
     root = os.getcwd()
     run = env["SIGNOFF_DIR"]
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    vdd = float(env["SIGNOFF_VDD"])
     values = {}
 
     # trim DAC DC run
@@ -337,16 +363,15 @@ def main():
     values["vctrl1_v"] = table[CODES // 2][0]
     ref_tap = table[CODES // 2][2]
 
-    # sampler at five Vctrl values
+    # sampler at five codes of the trim DAC
     folder = os.path.join(run, "sampler")
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "taps.spice"), "w") as stream:
-        stream.write(f".param ref_tap = {ref_tap:.9g}\n")
-        for index, fraction in enumerate(TAP_FRACTIONS):
-            stream.write(f".csparam tap_{index} = {fraction*vdd:.9g}\n")
+    with open(os.path.join(folder, "codes.spice"), "w") as stream:
+        for index, code in enumerate(TRIM_CODES):
+            stream.write(f".csparam code_{index} = {code}\n")
     ngspice(compose("bench/model_sampler.sp", folder, header, netlist, root))
-    points = sampler_points(os.path.join(folder, "held.txt"))
-    fit = fit_instant(*points)
+    vctrl, shift, ron = sampler_points(os.path.join(folder, "held.txt"))
+    fit = fit_instant(vctrl, shift, threshold(ron))
     values.update(fit)
 
     # gain and offset of channel 1's blocks
@@ -379,7 +404,8 @@ def main():
     searches = {skew: search(binary, params, skew, folder) for skew in SKEWS_PS}
 
     # transistor trim path: all codes, then each searched code with its skew
-    replace = [(".csparam ron_runs = 1", ".csparam ron_runs = 0")]
+    replace = [(".csparam ron_runs = 1", ".csparam ron_runs = 0"),
+               (".csparam stress_runs = 1", ".csparam stress_runs = 0")]
     for letter, skew in zip("ab", SKEWS_PS):
         replace += [(f".csparam residual_code_{letter} = -1",
                      f".csparam residual_code_{letter} = {searches[skew][0]}"),
@@ -417,6 +443,8 @@ def main():
         code, status, shift = searches[skew]
         print(f"search at {skew:+g} ps: code {code}, status {status}, model residual {shift:.3f} ps")
     print(f"fit_rms_ps = {fit['fit_rms_ps']:.4f}")
+    print(f"fit_residual_ps = {fit['fit_residual_ps']:.4f}")
+    print(f"instant_vth_v = {fit['instant_vth_v']:.4f}")
     print(f"gain_lsb_per_v = {values['gain_lsb_per_v']:.4f}")
     print(f"offset_lsb = {values['offset_lsb']:.4f}")
     print(f"noise_uv = {1e6*values['noise_v_rms']:.2f}")

@@ -21,26 +21,113 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 def test_fit_recovers_a_known_curve():
     vctrl = np.array([1.206, 1.282, 1.359, 1.435, 1.512])
     shift = mb.instant(vctrl, -1500.0, 900.0, 60.0, 0.75)
-    fit = mb.fit_instant(vctrl, shift)
-    assert fit["instant_vth_v"] == pytest.approx(0.75, abs=2e-3)
-    assert fit["instant_rc_ps_v"] == pytest.approx(60.0, rel=0.02)
-    assert fit["instant_ramp_ps_per_v"] == pytest.approx(900.0, rel=0.01)
-    between = np.linspace(1.21, 1.51, 31)
-    model = mb.instant(between, fit["instant_t0_ps"], fit["instant_ramp_ps_per_v"],
-                       fit["instant_rc_ps_v"], fit["instant_vth_v"])
-    assert np.max(np.abs(model - mb.instant(between, -1500.0, 900.0, 60.0, 0.75))) < 0.01
+    fit = mb.fit_instant(vctrl, shift, 0.75)
+    assert fit["instant_vth_v"] == 0.75
+    assert fit["instant_rc_ps_v"] == pytest.approx(60.0, rel=1e-6)
+    assert fit["instant_ramp_ps_per_v"] == pytest.approx(900.0, rel=1e-6)
+    assert fit["instant_t0_ps"] == pytest.approx(-1500.0, rel=1e-6)
+    assert fit["fit_residual_ps"] < 1e-6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fit_residual_is_the_largest_miss(sign):
+    # a miss that no term of the fit can take up, largest at one point
+    vctrl = np.array([1.206, 1.282, 1.359, 1.435, 1.512])
+    basis = np.column_stack([np.ones(5), vctrl, 1/(vctrl - 0.75)])
+    miss = np.array([0.3, -1.0, 0.2, 0.6, -0.4])
+    miss -= basis @ np.linalg.lstsq(basis, miss, rcond=None)[0]
+    miss *= sign*0.5/np.max(np.abs(miss))
+    fit = mb.fit_instant(vctrl, mb.instant(vctrl, -1500.0, 900.0, 60.0, 0.75) + miss, 0.75)
+    assert fit["fit_residual_ps"] == pytest.approx(0.5, abs=1e-9)
+    assert fit["fit_rms_ps"] == pytest.approx(np.sqrt(np.mean(miss**2)), abs=1e-9)
+    assert fit["instant_rc_ps_v"] == pytest.approx(60.0, rel=1e-6)
 
 
 def test_fit_keeps_the_sign_of_the_slope():
     vctrl = np.array([1.2, 1.3, 1.4, 1.5, 1.6])
-    fit = mb.fit_instant(vctrl, -400.0*vctrl)
+    fit = mb.fit_instant(vctrl, -400.0*vctrl, 0.6)
     assert fit["instant_ramp_ps_per_v"] < 0
     assert fit["fit_rms_ps"] < 0.01
 
 
 def test_fit_refuses_repeated_vctrl():
     with pytest.raises(mb.BenchError):
-        mb.fit_instant([1.36]*5, [0.0, 0.1, 0.2, 0.3, 0.4])
+        mb.fit_instant([1.36]*5, [0.0, 0.1, 0.2, 0.3, 0.4], 0.6)
+
+
+def test_fit_refuses_a_threshold_in_the_window():
+    vctrl = np.array([1.206, 1.282, 1.359, 1.435, 1.512])
+    with pytest.raises(mb.BenchError):
+        mb.fit_instant(vctrl, 900.0*vctrl, 1.15)
+
+
+# ----------------------------------------------------------------------------
+# Threshold from Ron
+# ----------------------------------------------------------------------------
+
+def ron_rows(vth=0.62, beta=0.09, slope=1.02, offset=0.03):
+    control = np.array([1.22, 1.29, 1.36, 1.43, 1.49])
+    gate = slope*control + offset
+    return [(1/(beta*(g - vth)), g, c) for g, c in zip(gate, control)]
+
+
+@pytest.mark.parametrize("vth", [0.62, 0.45])
+def test_threshold_of_a_known_switch(vth):
+    assert mb.threshold(ron_rows(vth=vth)) == pytest.approx((vth - 0.03)/1.02, abs=1e-9)
+
+
+@pytest.mark.parametrize("rows", [ron_rows()[:1],
+                                  [(-r, g, c) for r, g, c in ron_rows()],
+                                  [(1/r, g, c) for r, g, c in ron_rows()],
+                                  [(r, g, 1.3) for r, g, c in ron_rows()],
+                                  [(r, g) for r, g, c in ron_rows()]])
+def test_threshold_refuses_bad_rows(rows):
+    with pytest.raises(mb.BenchError):
+        mb.threshold(rows)
+
+
+# ----------------------------------------------------------------------------
+# Sampler run
+# ----------------------------------------------------------------------------
+
+# rising calibration ramps read 0.9 mV less a ps of delay; pedestal 1 mV
+HELD0, SLOPE, PEDESTAL1 = -0.24, -0.0009, 0.001
+SHIFTS = [-80.0, -40.0, 0.0, 40.0, 90.0]
+
+
+def sampler_lines(shifts=SHIFTS, pedestal2=-0.002, ron=True):
+    lines = [f"cal 1 {offset} {HELD0 + SLOPE*offset}" for offset in (-200, -100, 0, 100, 200)]
+    lines.append(f"cal -1 0 {-HELD0 + 2*PEDESTAL1}")
+    for point, shift in enumerate(shifts):
+        rise = HELD0 - SLOPE*shift + pedestal2 - PEDESTAL1
+        vctrl = 1.22 + 0.07*point
+        lines += [f"ch2 {point} 1 {rise} {vctrl}", f"ch2 {point} -1 {2*pedestal2 - rise} {vctrl}"]
+    if ron:
+        lines += [f"ron {point} {r} {g} {c}" for point, (r, g, c) in enumerate(ron_rows())]
+    return "\n".join(lines) + "\n"
+
+
+def test_sampler_points_of_a_known_run(tmp_path):
+    path = tmp_path / "held.txt"
+    path.write_text(sampler_lines())
+    vctrl, shift, ron = mb.sampler_points(path)
+    assert shift == pytest.approx(SHIFTS, abs=1e-6)
+    assert vctrl == pytest.approx([1.22, 1.29, 1.36, 1.43, 1.50])
+    assert np.allclose(ron, ron_rows(), rtol=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("ron 3", "ron 2"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ron 4")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ch2 1 -1")),
+    lambda text: text.replace("ron 1 ", "ron 1 x"),
+    lambda text: text + "ron 5 1 2\n",
+    lambda text: text + "vgs 2 1.4 1.4 1.4 1.4\n"])
+def test_sampler_points_refuse_bad_runs(tmp_path, change):
+    path = tmp_path / "held.txt"
+    path.write_text(change(sampler_lines()))
+    with pytest.raises(mb.BenchError):
+        mb.sampler_points(path)
 
 
 # ----------------------------------------------------------------------------
