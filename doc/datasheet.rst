@@ -340,13 +340,13 @@ clk edge. The cycles are given in the following table.
      - comparison from the rising edge; the decision switches one DAC bit
        as soon as it is made (the tenth switches none)
    * - 12
-     - code and valid registered on the rising edge; every bit clears and
-       the bottom plates return to vref on the falling edge, while the
-       switch is still open
+     - code and valid registered on the rising edge; on the same edge every
+       bit clears and the bottom plates return to vref, at least 2.0 ns
+       before the switch closes at the slow corner
    * - 13
      - the stream word (dout, dvalid, dch) registered on the rising edge
    * - 13 to 16
-     - track; the sampling clock rises 1.6 ns after the falling edge of
+     - track; the sampling clock rises 4.7 ns after the rising edge of
        cycle 12
 
 A result therefore leaves on code1 or code2 about 71 ns after its sampling
@@ -362,32 +362,64 @@ model/trim_search.sv. It talks to the converter through the pins alone. It
 writes a code through trim_in and trim_load and reads the interleaved stream
 on dout, dvalid and dch.
 
-The input is a sine at 4093/16384 of the 20 MS/s rate (about 4.996 MHz) near
+The input is a sine at 4087/16384 of the 20 MS/s rate (about 4.989 MHz) near
 -1 dBFS. For each code the routine discards the words of the first 2 us and
 then captures a coherent block of 16384 words. Each block starts on a
 channel 1 word and pairs it with the channel 2 word that follows. From the
-mean-removed codes y1 and y2 it forms, with circular products over the block,
+mean-removed codes y1 and y2 it forms
 
-    F = E{ y1(k-1) y2(k-1) - y1(k) y2(k-1) }
+    F = E{ w(k) [ y1(k-1) y2(k-1) - y1(k) y2(k-1) ] }
 
-For a sine F = -2 rms1 rms2 sin(w Ts) sin(w skew), so its sign is the sign
-of the skew whatever the channels' offsets and gains, and F is negative when
-channel 2 samples late. A higher code samples later, so F falls with code.
+with w a four-term Blackman-Harris window over the block, whose weights
+also serve the means and the powers. For a sine F = -2 rms1 rms2 sin(w Ts)
+sin(w skew), so its sign is the sign of the skew whatever the channels'
+offsets and gains, and F is negative when channel 2 samples late. A higher
+code samples later, so F falls with code.
 
-The routine first checks the tone at the starting code. Each channel's code
-RMS must be within 3 dB of the programmed tone, and the lag-one correlation
-of the interleaved codes within 0.05 of cos(2 pi 4093/16384). A tone folded
-from fs - fin gives the same codes with the skew turned round, so one block
-is also taken at the far end of the range, and the estimate must move the
-right way. Then the six bits are searched MSB first, a bit being kept where
-F is positive. A sign search ends on the code just below the zero, so F is
+Near fs/4 the skew term of F is small against the product of the tone with
+itself, which beats at twice the tone's distance from fs/4. With circular
+products alone a tone that is no whole number of beat cycles a block leaves
+a bias of hundreds of ps; the window holds it to 0.056 ps from 8 beat cycles
+a block on (0.080 ps at 7.75, 0.8 ps at 2.25, ideal sampled tones at 12 to
+24 phases). The routine measures the tone's frequency from the lag-one
+correlation of the interleaved codes and refuses a tone within 8 beat cycles
+of fs/4. The programmed tone is 9 beat cycles below fs/4, on an odd bin so
+that the codes do not repeat within the block. The tones taken are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Quantity
+     - Below fs/4
+     - Above fs/4
+   * - Tone frequency
+     - 4.830 to 4.990 MHz
+     - 5.010 to 5.148 MHz
+   * - Beat cycles a block against fs/4
+     - 8 to 139
+     - 8 to 121
+   * - Level of each channel
+     - within 3 dB of the programmed tone
+     - within 3 dB of the programmed tone
+
+The routine first checks the tone at the starting code. A tone folded from
+fs - fin gives the same codes with the skew turned round, so one block is
+also taken at the far end of the range, and the change of F between the two
+codes is compared with the change that the tone's measured level and
+frequency and the nominal step of 2.9 ps predict. A ratio of -0.25 or below
+is a folded tone, and one between -0.25 and +0.25 a trim path that does not
+respond. Then the six bits are searched MSB first, a bit being kept where F
+is positive. A sign search ends on the code just below the zero, so F is
 measured at that code c and at c + 1, and the code with the smaller
 magnitude is kept. A search takes ten blocks, about 164,000 words or 8.3 ms
 of converter time.
 
 The routine returns a status and a code. Every status but ok and
-out_of_range writes the starting code back. The status values are given in
-the following table.
+out_of_range writes the starting code back. The checks run in the order
+channel silent, lag-one window, distance from fs/4, level. The status values
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -402,28 +434,43 @@ the following table.
    * - 1
      - out_of_range
      - the search ended on code 0 or 63, so the skew may lie beyond the
-       trim range
+       trim range; the rail code is kept
    * - 2
      - no_tone
-     - a channel's code RMS is over 20 dB below the programmed tone, and
-       both channel means are within 10% of the tone amplitude of mid-scale
+     - a channel's windowed RMS is over 20 dB below the programmed tone,
+       and both channel means are within 10% of the tone amplitude of
+       mid-scale
    * - 3
      - tone_level
-     - a channel's code RMS is more than 3 dB from the programmed tone
+     - a channel's windowed RMS is more than 3 dB from the programmed tone
    * - 4
      - dc
-     - the RMS is as for no_tone but a channel mean is off mid-scale, or
-       the lag-one correlation is above cos(2 pi 4093/16384) + 0.05
+     - the RMS is as for no_tone but a channel mean is off mid-scale, or the
+       lag-one correlation is above cos(2 pi 4087/16384) + 0.05 (a tone
+       below 4.830 MHz)
    * - 5
      - near_nyquist
-     - the lag-one correlation is below cos(2 pi 4093/16384) - 0.05
+     - the lag-one correlation is below cos(2 pi 4087/16384) - 0.05 (a tone
+       above 5.148 MHz)
    * - 6
      - aliased
-     - the skew estimate moves over 10 ps the wrong way between the
-       starting code and the far end of the range
+     - F's change between the starting code and the far rail is -0.25 times
+       the predicted change or less
    * - 7
      - no_stream
      - the stream stopped for over 10 us or lost a word
+   * - 8
+     - near_quarter
+     - the tone is within 8 beat cycles a block of fs/4 (4.990 to
+       5.010 MHz), a tone at exactly fs/4 included
+   * - 9
+     - no_response
+     - that ratio lies between -0.25 and +0.25
+
+The routine's cases (make routine, on the model) cover tones at 2.25, 2.75
+and 8.25 beat cycles a block at four start phases each, a tone at exactly
+fs/4 and a folded tone at four phases each, and tones 60 ppm off the
+programmed bin on either side. All 51 cases pass in the run of this release.
 
 The routine was run on the model at every corner by the model bench, and
 the code it chose was then simulated on the transistor trim path with the

@@ -81,14 +81,16 @@ built yet, the part is named, and the case stands in ``signoff/pending``.
        plate toward 2.2 V, draws 1.62 pC from vref and kicks the shared input
        by 0.5 V during the other channel's conversion.
      - medium
-     - The bottom plates return on the falling edge of cycle 12, while the
-       switch is still open.
+     - The bottom plates return on the rising edge of cycle 12, while the
+       switch is still open; the SDC holds every DAC fall 2.0 ns before the
+       sampling clock rises.
      - The full bench prints the highest top-plate voltage (1.112 V at tt)
        and the vref ripple at the comparator clock edges of both channels.
        The RTL bench checks the codes on an ideal array, and the logic bench
-       around the model checks every DAC bit on each side of the falling
-       edge of cycle 12. At the slow corner the routed clear arrives after
-       the switch closes (signoff/pending, cycle12_clear_late).
+       around the model checks every DAC bit before the rising edge of
+       cycle 12 and the clear 0.5 ns after it. The flow's setup rows time
+       the clear against a virtual sampling clock: +0.153 ns of slack on
+       the 2.0 ns budget at the slow corner, routed.
    * - 8
      - With the tester's source off, or at the aliased tone, the tone check
        passes and the search returns a random code or runs to a rail.
@@ -230,3 +232,145 @@ the following table.
        the model bench at three corners (20.4 minutes in the CI run of
        this release, 4.2 to 8.1 a corner). Sign-off runs four simulations
        at once, which kept that CI run at 149.0 CPU-minutes.
+
+4 Review of the first release's circuit
+=======================================
+
+The first release's netlists and benches were read, and bootsw was
+simulated alone at tt and ff_hot with a real CDAC and comparator as load and
+the kit's Monte Carlo sigmas. The six findings and their outcome are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Channel skew at code 32 is 10.9 ps sigma over 30 seeds on the
+       extracted sampler, so at ff_hot -40 C (span -64.3 and +65.7 ps) a
+       part 1.5 sigma off cannot take out a 50 ps board skew. Each switch
+       has its own 1 x 1 um discharge reference and a minimum clock buffer.
+     - high
+     - Attribution on the extracted sampler by device group (failure note
+       12.1): the reference 8.89 ps, the clock buffer 7.06 ps. One DC
+       reference for the four switches in dref, the clock chain twice as
+       wide with MGU and MK moved to ck, the Vctrl buffer pairs six times
+       the area.
+     - The own row skew_mismatch (bench skew, 30 seeds, sigma at most
+       3.3 ps, with the other channel sampling before each edge) and the
+       record make skew_groups.
+   * - 17
+     - ff_hot, code 63, flat input: zb reaches 2.22 V, cb and gp dip to
+       -0.30 V on every track start, so MBOT, MZN, MK and MGU are
+       overstressed. No bench checked any device but MS.
+     - high
+     - No long-L gate on zb (MZP short, RZ in series), MBOT held on through
+       the track start by MZN on x1, MK slow, MBOT wider (failure note
+       12.4).
+     - The own rows switch_stress (trim bench, channel 2 at codes 0 and 63)
+       and sampler_stress (sampler bench), each at 1.95 V, printing the
+       device and terminal pair that set the figure.
+   * - 18
+     - MREF is one 1 um finger against MCS's 11 um fingers; the ratio is
+       29 against 22 drawn and falls 15% from -40 C to 85 C. This feeds the
+       mean step spread of 2.06 to 3.60 ps.
+     - medium
+     - dref's MREF is two fingers of the 5.5 x 1 um unit that each MCS
+       repeats four times. No corner tracking from a replica was added.
+     - The trim rows at the nine points and the step figures they print.
+   * - 19
+     - Above about 0.8 V of input ct exceeds vdda plus the threshold of
+       MTOP, which stays on, and the discharge pulls ct and cb down; the
+       sampling instant moves with the input (about 10.5 ps of even-order
+       differential shift at full scale).
+     - medium
+     - The discharge enable comes three stages after MGU lifts gp, because
+       MGU and MK now sit on ck. MTOP still conducts at the top of the
+       range (failure note 12.3); the even-order shift at code 63 and tt is
+       15 to 21 ps against 18 ps before, so not cured.
+     - The SNDR rows at every corner, and the trim bench's stress runs at
+       both input ends.
+   * - 20
+     - bench/comp.sp drives the comparator through 50 Ohm, which restores
+       kickback and tail carry-over within 70 ps; in the converter the top
+       plates float.
+     - medium
+     - A variant behind the real sampler with floating top plates,
+       bench/comp_float.sp.
+     - The record make floating, 30 seeds at tt: 2.48 mV sigma floating
+       against 2.73 mV driven at the same common mode (2.77 mV at 0.03 V),
+       within 10%, so the comparator_offset row keeps the driven bench.
+   * - 21
+     - bench/sampler.sp, which feeds the locked sampler_vgs row, takes Vctrl
+       from an ideal source through 1 kOhm, and bench/model_sampler.sp
+       drives the buffers from ideal taps.
+     - medium
+     - Both take Vctrl from the trim DAC (string, tap mux and buffers).
+     - The sampler bench (sampler_vgs, sampler_stress) and the model bench.
+
+5 Review of the next release's plan
+===================================
+
+The plan for the next release was given with the specification to one
+reviewer, who worked cases by hand and with arithmetic on ideal sampled
+sines and ran no circuit simulation. The five findings and their outcome are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A tone 0.25 bin off the programmed one (61 ppm) passes both tone
+       checks. With Hann weighting and 2.25 beat cycles a block the bias is
+       113 ps, and the programmed tone was 3 beat cycles from fs/4.
+     - high
+     - Four-term Blackman-Harris weights, a refusal (near_quarter) below 8
+       beat cycles a block, the tone at bin 4087 (9 beat cycles, failure
+       note 12.6), and an alias check against the change of F that the
+       model predicts.
+     - The routine cases in CI (make routine): 2.25, 2.75 and 8.25 beat
+       cycles at four phases each, exactly fs/4 and an aliased tone at four
+       phases each, and a tone 60 ppm off its bin; 51 cases pass, none missed.
+   * - 23
+     - A continuous echo at exactly fs/4, locked to the crystal, gives a
+       false skew of -31.5 ns, so a background loop would run to a rail,
+       and an RMS ratio that reads the cotangent of its phase.
+     - high
+     - Belongs to the calibration modes, which are not built in this
+       release; the production routine refuses such a tone (near_quarter).
+     - The routine case quarter_rate; the modes' own benches come with the
+       modes.
+   * - 24
+     - The listed shares of the skew summed to 6.3 ps against 10.9 ps
+       measured, and widening MI2 alone moves its share onto MI1P.
+     - high
+     - The attribution on the extracted sampler with the same 30 seeds
+       (failure note 12.1), and whole stages scaled with their drivers.
+     - make skew_groups and the row skew_mismatch.
+   * - 25
+     - A reference clocked by a sampling clock gives no current before the
+       first clock, and the two channels' edges sit on different points of
+       its ripple unless it has about 650 pF.
+     - high
+     - A DC reference (dref) with a shielded line, decoupled at each switch,
+       and a reference transconductance near 0.5 mS.
+     - The skew bench, in which the other channel samples a flat input
+       50 ns before each measured edge.
+   * - 26
+     - Separate drawn blocks drop the longest top-plate routes: channel 1's
+       outputs sit about 90 um further from their CDACs than channel 2's.
+     - high
+     - Belongs to the drawn channel core, which is later work.
+     - Not covered in this release; the CDACs and comparators are still
+       schematics with estimated wire loads.

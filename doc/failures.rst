@@ -688,3 +688,142 @@ falls back to dynamic gmin stepping (76 of them, 7.4 minutes for the point
 against 2.9 to 3.6 at the others). Raising itl1 to 400 or 1000, gmin to
 1e-11, adding rshunt of 1e12 Ohm, noopiter, and top-plate nodesets at the
 0.03 V of that point's solution each left the stepping in place.
+
+12 Random skew, device stress and the trim routine
+==================================================
+
+12.1 The random skew came from one switch's own reference and clock buffer
+---------------------------------------------------------------------------
+
+Channel 2 against channel 1 at code 32 was 10.46 ps sigma over 30 seeds on
+the extracted sampler (make skew_groups, group all, tt, schematic mismatch
+elsewhere). The same 30 seeds were run with the mismatch of one device
+group kept and every other device's mismatch divided out (its mult set to
+1e12, so the draws keep their order). The groups are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Sigma
+     - Share of the variance
+   * - discharge reference MREF, RB, mirror MCS, CVB
+     - 8.89 ps
+     - 0.72
+   * - clock buffer MI1 to MI3
+     - 7.06 ps
+     - 0.46
+   * - Vctrl buffers, string and tap mux
+     - 2.09 ps
+     - 0.04
+   * - discharge enable MSW and cascode MCAS
+     - 1.34 ps
+     - 0.02
+   * - sampling switch MS and its dummy MD
+     - 1.11 ps
+     - 0.01
+   * - MGU and MTOP
+     - 0.15 ps
+     - 0.00
+   * - MK
+     - 0.01 ps
+     - 0.00
+   * - boost capacitor CB
+     - 0.01 ps
+     - 0.00
+
+The shares add to 1.25 of the total variance, outside the 15% that was
+aimed at. Over these 30 seeds the reference and clock groups, which are
+independent, happen to correlate by -0.25, which takes 0.28 of the variance
+off the total, about the whole excess. Seed by
+seed the sum of the groups' shifts gives the total within 1.41 ps rms, 2%
+of the variance, so no share is missing; a larger sample was not run. The reference
+share is nearly three times the schematic estimate, because the extracted
+258 um resistor is eight legs, each with its own head mismatch.
+
+Fix: one DC reference for the four switches (dref, two units of the MCS
+finger), so its error moves both channels alike; a clock chain of twice the
+width, in which MGU and MK hang on ck and no longer load MI2; and Vctrl
+buffer input pairs and loads of six times the area. The 30-seed run of the
+skew bench (with the other channel sampling 50 ns before each edge) then
+gave 2.72 ps sigma on the redrawn sampler.
+
+12.2 A larger discharge mirror moved the instant to the clock edge
+-------------------------------------------------------------------
+
+A mirror of 48 x 2 um for each switch, four times the area of 22 x 1 um,
+put a large drain capacitance on x2. When MSW closes, x1 shares its charge
+with x2 and g drops by 0.75 V at once, so at mid-code the switch opened on
+the clock edge itself (held value 0.23 V for a 0.6 V crossing, scratch run
+of one bootsw at tt). The mirror stays at 22 x 1 um, drawn as four fingers
+of the reference's unit.
+
+12.3 A weak second clock stage raised the even-order shift
+-----------------------------------------------------------
+
+With the first stage four times wider and MI2 at the first release's width,
+ckd fell slowly and gp rose late against the discharge, and the even-order
+part of the sampling-instant shift at code 63 (0.1, 0.6 and 1.1 V inputs)
+rose from 18.1 ps to 25 to 32 ps at tt. With MGU and MK on ck and MI2N twice
+as wide it came to 15 to 21 ps. MTOP still conducts at the top of the input
+range, where ct exceeds vdda plus its threshold, so the discharge pulls ct
+with g there; the delay of the enable does not cure that, and the SNDR rows
+cover it.
+
+12.4 Device stress on the track start and in hold
+-------------------------------------------------
+
+On the first release's sampler the worst bootsw terminal voltage was
+2.13 V at ff_hot (MGU drain-source on the track start; MK gate-source
+2.08 V) and 2.07 V at tt (MTOP drain-source in hold), trim bench, extracted.
+The 4 um gate of MZP coupled ckd into zb, and cb and gp dipped below vssa
+while g charged from ct with cb floating. MZP is now a short device with RZ
+in series, zb is held low by MZN on x1 so that MBOT keeps cb at 0 V until g
+is up, MK is 0.42 x 0.5 um so that MTOP turns on slowly, and MBOT is four
+times wider. The first redrawn sampler, with a 35 fF CZ and a 20 um RZ,
+turned MBOT on late in hold, and at ff_hot and -40 C MPRE's gate-drain
+reached 2.16 V while ct stayed high after g had fallen. With 10 fF and
+10 um it is 1.991 V there and 1.948 V at ff_hot, 85 C (trim bench, signoff
+sim). The sampler bench gives 1.963 V at ff_hot, set by the first clock
+inverter's output overshooting vdda on the ck edge. Wider and stronger
+first stages and a weaker MI2P left that between 1.963 and 1.971 V in
+single-switch runs, so both stress rows stand in signoff/pending.
+
+12.5 The Vctrl buffer's load mirror set its offset
+--------------------------------------------------
+
+Widening the input pair alone (5 x 10 um) left Vctrl2 - Vctrl1 at 2.82 mV
+sigma (30 seeds at code 32, trim DAC alone, tt), because the 4 x 4 um lvt
+load mirror set most of it. Both at six times the area gave 1.43 mV, but the
+phase margin fell to 37.7 deg at ff_hot, from a pole of the larger mirror
+near 4 MHz. A Miller capacitor of 35 x 35 um in place of 25 x 25 um brought
+it back to 50.6 deg (fvf bench, schematic).
+
+12.6 The trim routine's tone at bin 4088
+----------------------------------------
+
+Bin 4088 shares a factor of 8 with the 16384-sample block, so the codes
+repeat every 2048 samples and the quantisation error does not average out.
+The estimate noise rose to 0.69 ps rms a block against 0.48 ps at an odd
+bin, and two routine cases (zero skew, sign at code 24) missed. A refusal
+at exactly 8 beat cycles would also have refused a tone at bin 4088 about
+half the time. The programmed tone is at bin 4087, 9 beat cycles from fs/4,
+and every case passes. While the cases were written, the bench paired a
+channel 2 sample with the channel 1 sample after it when the record started
+on channel 2, which turned the beat count's sign and gave a false bias of
+-67 ps; each channel's value is now found by its sampling time.
+
+12.7 The constraints of the cycle-12 clear
+------------------------------------------
+
+The clear moved to the rising edge of cycle 12 (the edge that registers the
+code), and the SDC holds every DAC fall 2.0 ns before the sampling clock
+rises. A first output delay for the clear on the clk edge replaced the bit
+loop's own output delay on the same ports, so every DAC rise lost its clock
+latency and setup read -0.40 ns at slow. A false path through every set gate
+then also removed the enable's fall from the routed-delay report. The clear
+is now timed against a virtual sampling clock, which routed_delays.tcl
+deletes before it reports. On the first release's routing that constraint
+reads -3.13 ns, so a late clear shows.
