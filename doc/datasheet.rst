@@ -44,8 +44,13 @@ The block diagram is shown below.
                          \---- [tapmux] <-- trim[5:0] -> [fvf] --> vctrl2
 
 The four bootstrapped switches are drawn as one cell in the mirrored order
-ch1p, ch2p, ch2n, ch1n, with matched input and clock wiring. Its layout is
-shown below (Magic, layout/sampler.tcl).
+ch1p, ch2p, ch2n, ch1n, with matched input and clock wiring. Each switch
+discharges its gate through a current mirror of one DC reference, dref,
+drawn at the centre of the row between ch2p and ch2n and shared by all four
+switches, so its own error moves both channels alike. Its bias line runs
+along the row between two ground shields, away from the clock buses, and is
+decoupled at each switch. The layout is shown below (Magic,
+layout/sampler.tcl).
 
 .. image:: plots/sampler_layout.png
 

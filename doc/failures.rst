@@ -746,9 +746,12 @@ share is nearly three times the schematic estimate, because the extracted
 Fix: one DC reference for the four switches (dref, two units of the MCS
 finger), so its error moves both channels alike; a clock chain of twice the
 width, in which MGU and MK hang on ck and no longer load MI2; and Vctrl
-buffer input pairs and loads of six times the area. The 30-seed run of the
-skew bench (with the other channel sampling 50 ns before each edge) then
-gave 2.72 ps sigma on the redrawn sampler.
+buffer input pairs and loads of six times the area. On the redrawn sampler
+the same 30 seeds gave 1.37 ps for the reference group (now the four MCS
+mirrors and dref), 1.75 ps for the clock buffer and 0.97 ps for the Vctrl
+buffers; the enable and switch groups, whose devices are unchanged, were not
+run again. With the other channel sampling 50 ns before each measured edge
+(make skew_kick) the channel skew was 2.72 ps sigma.
 
 12.2 A larger discharge mirror moved the instant to the clock edge
 -------------------------------------------------------------------

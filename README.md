@@ -41,12 +41,20 @@ timing and the trim procedure.
 Each comparator decision reaches its DAC driver through a set-reset store
 of three NAND gates, opened in the cycle of that comparison, so the bit loop
 does not wait for a clock edge. A set also clears the other side's store, so
-a glitch of the losing decision near metastability is undone by the winner. Each bootsw holds an off copy of its switch
-from the other input, which turns the drawn switch's hold-mode feedthrough
-(about 14.5 fF) into common mode. The real-number model in `model/` gives
-each channel a gain, an offset, a noise and a sampling instant taken from
-block runs at the same corner, and the production trim routine in
-`model/trim_search.sv` runs against it.
+a glitch of the losing decision near metastability is undone by the winner.
+The stores clear and the bottom plates return to vref on the rising edge of
+cycle 12, while the sampling switch is still open.
+
+Each bootsw discharges its gate through a mirror of one DC reference, dref,
+which sits at the centre of the sampler and serves all four switches, so its
+own error moves both channels alike. The discharge starts three clock stages
+after the gate pull-up has turned off the boost path, and each bootsw holds
+an off copy of its switch from the other input, which turns the drawn
+switch's hold-mode feedthrough (about 14.5 fF) into common mode. The
+real-number model in `model/` gives each channel a gain, an offset, a noise
+and a sampling instant taken from block runs at the same corner, and the
+production trim routine in `model/trim_search.sv` runs against it with a
+windowed correlation that refuses tones within 8 beat cycles of fs/4.
 
 ## 2 Results
 
@@ -145,10 +153,13 @@ Records outside CI are make targets, given in the following table.
 |---|---|
 | `make full256` | 256-sample spectrum at tt, transistors, to `doc/plots/spectrum_256.png` |
 | `make mismatch` | comparator offset at three common modes, channel gain and offset over 30 seeds |
-| `make skew32` | channel 2 against channel 1 at code 32 over 30 seeds |
+| `make skew32` | channel 2 against channel 1 at code 32 over 30 seeds, the sign-off's skew bench |
+| `make skew_kick` | the same with the other channel sampling a flat input 50 ns before each measured edge |
+| `make skew_groups` | the same 30 seeds with the mismatch of one device group at a time, and the share of each |
+| `make floating` | comparator offset over 30 seeds behind the extracted sampler with its top plates floating |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/extra/crossed.toml` |
-| `make density PARAMS=FILE` | INL and DNL of the model by code density, to `doc/plots/model_density.png` |
-| `make model_spectrum PARAMS=FILE` | long spectrum of the model with the code that the routine finds at +50 ps |
+| `make density CORNER=tt` | INL and DNL of the model by code density, to `doc/plots/model_density.png`, with the parameters of a model bench run at that corner (`MODEL_RUN=` names the run's folder, by default the sign-off run's) |
+| `make model_spectrum CORNER=tt` | long spectrum of the model with the code that the routine finds at +50 ps, parameters as for `make density` |
 | `make routed` | the OpenROAD flow and the routed delays of each corner, to `flow/routed_delays.toml` and `flow/logic_delays.toml` |
 | `make plots` | the trim curves and the model against the transistors, from the sign-off run |
 
@@ -169,7 +180,7 @@ of the logic.
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf cells and their symbols: bootsw, cdac, comparator, rstring, tapmux, fvf |
+| `xschem/` | leaf cells and their symbols: bootsw, dref, cdac, comparator, rstring, tapmux, fvf |
 | `spice/` | levels above: sampler, channel, trimdac, almtic, and the co-simulation wrapper of the logic |
 | `rtl/` | sar_ctrl, the logic of both channels with the trim register and stream, and the d_cosim wrapper |
 | `model/` | the real-number model, the production trim routine and the tops that run them |
