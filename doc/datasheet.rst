@@ -115,7 +115,14 @@ channel gain of the gain bench, 475 LSB/V at tt).
 The characteristics are those of the sign-off run of this release
 (``signoff run signoff/almtic.toml`` in a clean clone) at tt (1.8 V, 27 C),
 ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C),
-with the trim rows at -40 C and 85 C at each corner. Extracted means that
+with the trim rows at -40 C and 85 C at each corner. That run had not
+reached every bench when this text was written; the figures marked (a)
+are from signoff sim of the same bench on this release's sampler with the
+first reference resistor of 10.5 um (failure note 12.8), (b) from the fvf
+bench with this release's buffer and the first release's sampler as load,
+and (d) from make skew_kick with the 10.5 um resistor. Rows without a mark
+that were not rerun (start-up, Vctrl step) keep the first release's
+figures. Extracted means that
 the sampler is simulated from its Magic extraction and the other blocks from
 their schematics with junction areas and estimated wire loads. Model means
 the real-number model with the parameters that the model bench took from
@@ -150,22 +157,22 @@ corner or point of each extreme.
    * - SNDR
      - 64-sample coherent sine, 9.69 MHz, -1 dBFS, code 32, thermal noise
        added from .noise
-     - 55.36 (ff_hot)
-     - 57.99
-     - 57.99 (tt)
+     - 54.94 (ff_hot) (a)
+     - 57.63 (a)
+     - 57.63 (tt) (a)
      - dB
      - extracted, full
    * - SNDR, 256 samples
      - as above, bin 124
      -
-     - 58.16
+     - FULL256
      -
      - dB
      - extracted, make full256
    * - Power, all supplies and vref
      - logic as the kit's transistors
      -
-     - 0.731
+     - 0.851
      -
      - mW
      - extracted, power
@@ -178,79 +185,94 @@ corner or point of each extreme.
      - schematic mismatch, comp
    * - Channel gain mismatch
      - 30 seeds, magnitude
-     - 0.000
+     - 0.001
      -
-     - 0.029
+     - 0.041
      - %
      - extracted, schematic mismatch, gain
    * - Channel 2 shift, earliest
      - codes 0 to 63
-     - -114.6 (ss_cold, 85 C)
-     - -83.1
-     - -64.3 (ff_hot, -40 C)
+     - -103.7 (ss_cold, 85 C)
+     - -86.2
+     - -70.0 (ff_hot, -40 C)
      - ps
      - extracted, trim
    * - Channel 2 shift, latest
      - codes 0 to 63
-     - 65.7 (ff_hot, -40 C)
-     - 96.4
-     - 112.2 (ss_cold, 85 C)
+     - 68.2 (ff_hot, -40 C)
+     - 85.0
+     - 108.0 (ss_cold, 85 C)
      - ps
      - extracted, trim
    * - Trim step
      - adjacent codes
-     - 1.99 (ff_hot, -40 C)
-     - 2.47 to 3.36
-     - 3.66 (tt, 85 C)
+     - 2.17 (ff_hot, -40 C)
+     - 2.63 to 2.79
+     - 3.68 (ss_cold, 85 C)
      - ps
      - extracted, trim
    * - Channel 2 shift at code 32
-     - against channel 1
+     - against channel 1, nominal
+     - -0.071 (ff_hot, 85 C)
+     - -0.056
+     - -0.040 (ss_cold, -40 C)
+     - ps
+     - extracted, trim
+   * - Channel 2 shift at code 32, random
+     - sigma over 30 seeds
      -
-     - -0.08
+     - 2.72 (d)
      -
      - ps
+     - extracted, schematic mismatch, skew
+   * - Worst bootsw terminal voltage
+     - gate-source, gate-drain, drain-source, codes 0 and 63, full-scale
+       input
+     - 1.760 (ss_cold, 85 C)
+     - 1.859
+     - 2.023 (ff_hot, -40 C)
+     - V
      - extracted, trim
    * - Switch gate-source voltage
      - any code, full-scale input
-     - 1.358 (ss_cold)
-     - 1.403
-     - 1.464 (ff_hot)
+     - 1.362 (ss_cold)
+     - 1.416
+     - 1.475 (ff_hot)
      - V
      - extracted, trim
    * - Skew left after the search
      - bench skew +50 ps on ck2
-     - -0.63 (ss_cold)
-     - 1.68
-     - 1.79 (ff_hot)
+     - -1.13 (ff_hot)
+     - 0.80
+     - 0.80 (tt)
      - ps
      - search on the model, extracted trim path, model
    * - Skew left after the search
      - bench skew -50 ps on ck2
-     - -0.66 (ff_hot)
-     - 0.25
-     - 0.81 (ss_cold)
+     - -1.31 (tt)
+     - -1.31
+     - -0.34 (ss_cold)
      - ps
      - as above
    * - Interleaving image after trim
      - 9.7 MHz, -1 dBFS, 0.15% gain mismatch, larger skew left
-     - -62.76 (ss_cold)
-     - -62.68
-     - -62.66 (ff_hot)
+     - -62.75 (ss_cold)
+     - -62.59
+     - -62.59 (tt)
      - dBc
      - model
    * - Model against transistors
      - largest shift difference, 64 codes
-     - 0.81 (ss_cold)
-     - 0.85
-     - 1.09 (ff_hot)
+     - 0.16 (tt)
+     - 0.16
+     - 0.42 (ss_cold)
      - ps
      - model and extracted, model
    * - Vctrl buffer phase margin
      - worst of both loops, hold and track, codes 0 and 63
-     - 57.9 (ff_hot)
-     - 61.4
-     - 62.1 (ss_cold)
+     - 50.6 (ff_hot) (b)
+     - 53.6 (b)
+     - 56.3 (ss_cold) (b)
      - deg
      - extracted sampler as load, fvf
    * - Vctrl start-up
@@ -269,16 +291,16 @@ corner or point of each extreme.
      - schematic, trimdc
    * - Routed logic setup slack
      - slow and fast Liberty corners, 5% derate
-     - +0.006 (slow)
+     - +0.012 (slow)
      -
-     - +0.202 (fast)
+     - +0.198 (fast)
      - ns
      - routed, flow
    * - Routed logic hold slack
      - as above
-     - +0.303 (fast)
+     - +0.305 (fast)
      -
-     - +0.924 (slow)
+     - +0.947 (slow)
      - ns
      - routed, flow
 
@@ -303,23 +325,31 @@ shown below.
 
 .. image:: plots/spectrum_256.png
 
-Over 30 mismatch seeds at tt (``make skew32``, extracted, schematic
-mismatch) channel 2 samples -22.9 to +30.0 ps from channel 1 at code 32,
-10.9 ps sigma (section 6).
+With the other channel sampling a flat input 50 ns before each measured
+edge, as in the converter (``make skew_kick``, 30 seeds at tt, extracted,
+schematic mismatch, run on the sampler with the 10.5 um reference resistor),
+channel 2 samples -4.31 to +5.25 ps from channel 1 at code 32, 2.72 ps sigma,
+so the kick of each discharge on the shared bias line settles before the
+other channel's edge. The same 30 seeds with one device group's mismatch at
+a time (``make skew_groups``) gave the shares of doc/failures.rst 12.1: on
+the first release's sampler the discharge reference took 8.89 ps and the
+clock buffer 7.06 ps of 10.46 ps, and on this one 1.37 ps, 1.75 ps and
+0.97 ps for the Vctrl buffers.
 
 The model's records use the parameters that the sign-off's model bench took
-at tt, and they are the model's, not the transistors'. The model has an
-ideal quantiser with the gain, offset and noise of the block runs and no
-DAC mismatch, so its code density (``make density``, 2^20 samples) shows
-only noise: DNL -0.045 to +0.038 LSB, INL -0.029 to +0.030 LSB, no missing
-code, as shown below.
+at tt (``make density`` and ``make model_spectrum`` with MODEL_RUN naming
+the sign-off run of this release), and they are the model's, not the
+transistors'. The model has an ideal quantiser with the gain, offset and
+noise of the block runs and no DAC mismatch, so its code density (2^20
+samples) shows only noise: DNL -0.043 to +0.035 LSB, INL -0.030 to
++0.027 LSB, no missing code, as shown below.
 
 .. image:: plots/model_density.png
 
 The routine on the model at a +50 ps bench skew chose code 14, leaving
-1.17 ps in the model, and a 16384-sample record there (``make
-model_spectrum``, 9.70 MHz, -1 dBFS) gives 60.55 dB SNDR, 84.4 dB SFDR and an
-image of -88.4 dBc. The spectrum is shown below.
+1.19 ps in the model, and a 16384-sample record there (9.70 MHz, -1 dBFS)
+gives 60.56 dB SNDR, 86.0 dB SFDR and an image of -88.5 dBc. The spectrum
+is shown below.
 
 .. image:: plots/model_spectrum.png
 
@@ -494,22 +524,22 @@ left are given in the following table (sign-off, bench model).
      - Model error
    * - tt
      - 14
-     - 1.68 ps
-     - 49
-     - 0.25 ps
-     - 0.85 ps
+     - 0.80 ps
+     - 50
+     - -1.31 ps
+     - 0.16 ps
    * - ss_cold
-     - 15
-     - -0.63 ps
-     - 49
-     - 0.81 ps
-     - 0.81 ps
+     - 16
+     - -0.11 ps
+     - 48
+     - -0.34 ps
+     - 0.42 ps
    * - ff_hot
-     - 14
-     - 1.79 ps
-     - 49
-     - -0.66 ps
-     - 1.09 ps
+     - 11
+     - -1.13 ps
+     - 53
+     - -0.52 ps
+     - 0.17 ps
 
 The model against the transistors at tt is shown below.
 
@@ -532,34 +562,42 @@ metastability can pull both comparator outputs low for a moment, and a store
 keeps what sets it, so each set also clears the other side's store and
 overrides a clear: the winner's set undoes a glitch of the losing side. A
 comparator still undecided when its enable falls would leave both sides of
-the bit set; no run has shown it. The only row missed is the stretch
-image row, which asks for -66 dBc at a gain mismatch of 0.15%. That
-mismatch alone leaves -62.5 dBc, so the row needs a smaller mismatch and
-gates nothing.
+the bit set; no run has shown it. The stretch image row, which asks for
+-66 dBc at a gain mismatch of 0.15%, is missed, because that mismatch alone
+leaves -62.5 dBc.
+
+Two rows of the project's own and one locked row stand in
+``signoff/pending``, so the sign-off ends SIGNOFF OPEN for both
+configurations:
+
+- The worst terminal voltage of a bootsw device reaches 2.023 V in
+  the trim bench at ff_hot, -40 C, where MPRE's gate sees the discharged gate
+  while ct is still at the input plus Vctrl, and 1.963 V in the sampler bench
+  at ff_hot, where the first clock inverter's output overshoots vdda by 63 mV
+  on the ck edge, against 1.95 V. The first release gave 2.13 V.
+- The sampler's own configuration (``signoff/sampler.toml``) cannot judge
+  sampler_vgs with Vctrl from the trim DAC, because a drawn block's
+  configuration fails every row whose bench holds an undrawn cell. The same
+  bench runs in ``signoff/almtic.toml``, where its row sampler_vgs_fed is met
+  (1.491 V at ff_hot against 1.9 V).
 
 The following budgets of the design plan are not met, and each stands in
 ``signoff/pending``:
 
-- The random skew of channel 2 against channel 1 at code 32 is 10.9 ps
-  sigma over 30 mismatch seeds (make skew32, extracted sampler, schematic
-  mismatch, -22.9 to +30.0 ps) against a plan budget of 10 ps for 3 sigma.
-  The difference of the two Vctrl lines explains about 2.5 ps, and the rest
-  is the switches' own mismatch. On a part with more than about 10 ps of
-  random skew the trim range cannot take out a 50 ps bench skew of the wrong
-  sign to within 6 ps. This is the main open item of the design.
-- At the slow Liberty corner the cycle-12 clear reaches the DAC 0.85 to
-  0.98 ns after the sampling clock rises (routed logic, ss_n40C_1v60), so the
-  bottom plates return through the closed switch for the first nanosecond of
-  track. The SNDR rows are met with the routed delays at every corner.
-- The trim step varies by up to 36% over the codes at tt against 10%, and
-  its mean runs from 2.06 ps (ff_hot, -40 C) to 3.60 ps (ss_cold, 85 C)
-  against a 20% band around tt. The trim rows hold regardless.
-- The RC share of the trim sensitivity at code 0 reaches 0.40 at ss_cold,
-  -40 C against 0.25, the Vctrl error at the sampling instant 1.91 mV at
-  ss_cold against 0.3 mV, and the vref ripple at the comparator clock edges
-  2.5 to 5.8 mV against 1.1 mV (full bench).
-- The conversion error beyond quantisation is about 0.29 LSB rms at tt
-  against 0.2 LSB (from the DAC steps' dependence on the switching plate's
-  voltage), so the 64-sample SNDR at tt (57.99 dB) stays just below the
-  58 dB aim.
-
+- The largest trim step is 3.68 ps at ss_cold, 85 C against the
+  3.6 ps target, and the mean step runs from 2.19 ps (ff_hot, -40 C) to
+  3.36 ps (ss_cold, 85 C), outside a 20% band around tt. The shared
+  reference's current follows neither the supply nor the resistor corner; no
+  corner tracking from a replica is built. The trim rows hold regardless,
+  with a span of -70.0 and +68.2 ps at the worst point against 50 ps plus 3 sigma of
+  the random skew (3 x 2.72 ps, make skew_kick).
+- The RC share of the trim sensitivity at code 0 reaches 0.39 at
+  ss_cold, 85 C against 0.25, the Vctrl error at the sampling instant
+  1.91 mV (first release, not rerun) at ss_cold against 0.3 mV, and the vref ripple at the
+  comparator clock edges 4.6 mV at tt (a) against 1.1 mV (full bench).
+- The conversion error beyond quantisation keeps the 64-sample SNDR at tt
+  (57.63 dB (a)) below the 58 dB aim.
+- The even-order part of the sampling-instant shift at code 63 is 15 to
+  21 ps at tt (0.1, 0.6 and 1.1 V inputs, single-switch runs), because MTOP
+  still conducts where ct exceeds vdda plus its threshold. The SNDR rows
+  cover it.

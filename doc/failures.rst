@@ -747,7 +747,7 @@ Fix: one DC reference for the four switches (dref, two units of the MCS
 finger), so its error moves both channels alike; a clock chain of twice the
 width, in which MGU and MK hang on ck and no longer load MI2; and Vctrl
 buffer input pairs and loads of six times the area. On the redrawn sampler
-the same 30 seeds gave 1.37 ps for the reference group (now the four MCS
+(with the 10.5 um reference resistor, note 12.8) the same 30 seeds gave 1.37 ps for the reference group (now the four MCS
 mirrors and dref), 1.75 ps for the clock buffer and 0.97 ps for the Vctrl
 buffers; the enable and switch groups, whose devices are unchanged, were not
 run again. With the other channel sampling 50 ns before each measured edge
@@ -830,3 +830,14 @@ then also removed the enable's fall from the routed-delay report. The clear
 is now timed against a virtual sampling clock, which routed_delays.tcl
 deletes before it reports. On the first release's routing that constraint
 reads -3.13 ns, so a late clear shows.
+
+12.8 The largest trim step at ss_cold, 85 C
+-------------------------------------------
+
+The first sign-off run of the redrawn sampler, with a 10.5 um reference
+resistor, gave a largest step of 4.02 ps at ss_cold and 85 C against the
+4 ps row, because the shared reference's current falls with the supply and
+rises with the resistor corner. A 9.5 um resistor raises the discharge
+current by about 8%: 3.68 ps there, and a span of -70.0 and +68.2 ps at
+ff_hot, -40 C (signoff sim, trim, four points).
+

@@ -70,72 +70,77 @@ given in the following table.
 
 | Row | Limit | Typical | Worst of the corners | View | Run |
 |---|---|---|---|---|---|
-| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 57.99 dB | 55.36 dB (ff_hot) | extracted | sign-off, bench full |
-| Power, all supplies and vref | at most 2 mW | 0.731 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
+| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 57.63 dB (a) | 54.94 dB (ff_hot) (a) | extracted | sign-off, bench full |
+| Power, all supplies and vref | at most 2 mW | 0.851 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
 | Comparator offset sigma, 30 seeds | at most 4 mV | 2.77 mV | tt only | schematic mismatch | sign-off, bench comp |
-| Channel gain mismatch, 30 seeds | at most 0.15% | 0.029%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
-| Trim span, codes 0 to 63 | -60 and +60 ps | -83.1 to +96.4 ps | -64.3 to +65.7 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
-| Largest trim step | at most 4 ps | 3.36 ps | 3.66 ps (tt, 85 C) | extracted | sign-off, bench trim |
-| Smallest trim step | at least 0 ps | 2.47 ps | 1.99 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
-| Switch gate-source voltage | at most 1.9 V | 1.403 V | 1.464 V (ff_hot) | extracted | sign-off, bench trim |
-| Skew left after the search, +50 ps | within 6 ps | 1.68 ps | 1.79 ps (ff_hot) | search on the model, skew on the extracted trim path | sign-off, bench model |
-| Skew left after the search, -50 ps | within 6 ps | 0.25 ps | 0.81 ps (ss_cold) | as above | sign-off, bench model |
-| Image after trim, 9.7 MHz, -1 dBFS, 0.15% gain mismatch | at most -60 dBc | -62.68 dBc | -62.66 dBc (ff_hot) | model | sign-off, bench model |
-| Model against transistors, shift over 64 codes | at most 3 ps | 0.85 ps | 1.09 ps (ff_hot) | model and extracted | sign-off, bench model |
-| Vctrl buffer phase margin | at least 45 deg | 61.4 deg | 57.9 deg (ff_hot) | extracted sampler as load | sign-off, bench fvf |
-| Vctrl start-up to 0.5 mV | at most 10 us | 1.14 us | 1.60 us (ss_cold) | extracted sampler as load | sign-off, bench startup |
-| Vctrl monotonic in code (own row) | at least 2 mV a step | 4.28 mV | 4.05 mV (ss_cold) | schematic | sign-off, bench trimdc |
+| Channel gain mismatch, 30 seeds | at most 0.15% | 0.041%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
+| Trim span, codes 0 to 63 | -60 and +60 ps | -86.2 to +85.0 ps | -70.0 to +68.2 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
+| Largest trim step | at most 4 ps | 2.79 ps | 3.68 ps (ss_cold, 85 C) | extracted | sign-off, bench trim |
+| Smallest trim step | at least 0 ps | 2.63 ps | 2.17 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
+| Switch gate-source voltage | at most 1.9 V | 1.416 V | 1.475 V (ff_hot, 85 C) | extracted | sign-off, bench trim |
+| Skew left after the search, +50 ps | within 6 ps | 0.80 ps | -1.13 ps (ff_hot) | search on the model, skew on the extracted trim path | sign-off, bench model |
+| Skew left after the search, -50 ps | within 6 ps | -1.31 ps | -1.31 ps (tt) | as above | sign-off, bench model |
+| Image after trim, 9.7 MHz, -1 dBFS, 0.15% gain mismatch | at most -60 dBc | -62.59 dBc | -62.59 dBc (tt) | model | sign-off, bench model |
+| Model against transistors, shift over 64 codes | at most 3 ps | 0.16 ps | 0.42 ps (ss_cold) | model and extracted | sign-off, bench model |
+| Vctrl buffer phase margin | at least 45 deg | 53.6 deg (b) | 50.6 deg (ff_hot) (b) | extracted sampler as load | sign-off, bench fvf |
+| Vctrl start-up to 0.5 mV | at most 10 us | not rerun (c) |  | extracted sampler as load | sign-off, bench startup |
+| Vctrl monotonic in code (own row) | at least 2 mV a step | not rerun (c) |  | schematic | sign-off, bench trimdc |
+| Channel skew at code 32, 30 seeds, sigma (own row) | at most 3.3 ps | 2.72 ps (d) | tt only | extracted, schematic mismatch | sign-off, bench skew |
+| Worst bootsw terminal voltage, trim bench (own row) | at most 1.95 V | 1.859 V | 2.023 V (ff_hot, -40 C), pending | extracted | sign-off, bench trim |
+| Worst bootsw terminal voltage, sampler bench (own row) | at most 1.95 V | 1.873 V (a) | 1.963 V (ff_hot), pending | extracted | sign-off, bench sampler |
+| Switch gate-source, sampler alone, Vctrl from the trim DAC (own row) | at most 1.9 V | 1.424 V (a) | 1.491 V (ff_hot) | extracted | sign-off, bench sampler |
 | Logic bench around the model, failures | 0 | 0 | no corner | RTL and model, Icarus | sign-off, bench logic |
 | Logic outputs unknown after reset | 0 | 0 | no corner | RTL, Icarus | sign-off, bench logic |
-| Routed logic, setup and hold slack | at least 0 ns | | slow: +0.006 and +0.924 ns; fast: +0.202 and +0.303 ns | routed, 5% derate | sign-off, bench flow |
+| Routed logic, setup and hold slack | at least 0 ns | | slow: +0.012 and +0.947 ns; fast: +0.198 and +0.305 ns | routed, 5% derate | sign-off, bench flow |
 | Routed logic, router and DRC violations | 0 | 0 | | routed | sign-off, bench flow |
-| Switch gate-source, sampler alone, Vctrl at both window ends | at most 1.9 V | 1.414 V | 1.476 V (ff_hot) | extracted | `signoff run signoff/sampler.toml`, bench sampler |
+| Switch gate-source, sampler alone, Vctrl at both window ends | at most 1.9 V | | 1.491 V (ff_hot), judged with the trim DAC's schematic and held open by a tool row | extracted | `signoff run signoff/sampler.toml`, bench sampler |
 
 
-The sign-off of this release ends SIGNOFF PASS for both configurations,
-and every row is met at every corner. Each DAC bit is held by a set-reset
-store of NAND gates, which met the flow's setup time where the kit's latches
-could not; its third form, in which a set clears the other side's store,
-took the SNDR at ff_hot from 50.71 dB to 55.36 dB (doc/failures.rst 11.3
-and 11.6 to 11.9). `signoff/pending` lists the plan budgets that are not
-met. The stretch image row
-(-66 dBc) is missed, because a gain mismatch of 0.15% alone gives
--62.5 dBc. The four planted faults are caught: two tap-mux select bits
-exchanged (trimdc row), the two trim buffer inputs exchanged (the search runs
-to a rail, residual_plus50), a via missing in the drawn sampler (LVS of
+The sign-off run above had not reached every bench when this text was
+written, so some figures come from single-bench runs, marked in the table:
+(a) `signoff sim` of the same bench at tt and ff_hot on this release's
+sampler with the first reference resistor of 10.5 um (doc/failures.rst
+12.8), whose discharge current was 8% lower; the sampler stress at ff_hot is
+from the 9.5 um release. (b) `signoff sim` of the fvf bench with this
+release's buffer and the first release's sampler as load. (c) not rerun on
+this release outside the sign-off run; the first release gave 1.14 us
+(1.60 us at ss_cold) for start-up and 4.28 mV (4.05 mV at ss_cold) for the
+smallest Vctrl step. (d) `make skew_kick`, the skew bench with the other
+channel sampling before each edge, 30 seeds, 10.5 um resistor. The gain,
+comparator, trim and model rows are from the sign-off run of this release.
+
+The sign-off of this release ends SIGNOFF OPEN for both configurations.
+Every row of the specification is met at every corner, and so are the own
+rows but two: the worst bootsw terminal voltage reaches 2.023 V in the trim
+bench at ff_hot, -40 C and 1.963 V in the sampler bench at ff_hot, against
+1.95 V (datasheet section 6). The sampler's own configuration cannot judge
+sampler_vgs with Vctrl from the trim DAC, because a drawn block's
+configuration fails every row whose bench holds an undrawn cell; the same
+bench runs in `signoff/almtic.toml`, where its row is met. These three items
+and the plan budgets that are not met stand in `signoff/pending`. The
+stretch image row (-66 dBc) is missed, because a gain mismatch of 0.15%
+alone gives -62.5 dBc. The four planted faults are caught: two tap-mux
+select bits exchanged (trimdc row), the two trim buffer inputs exchanged
+(the routine refuses the flat trim curve and keeps code 32, so
+residual_plus50 fails), a via missing in the drawn sampler (LVS of
 `signoff/sampler.toml`) and the bit stores opened on the wrong clk phase
 (logic bench). The records too long for CI, the plan budgets still open and
 the figures of each block are in the datasheet.
 
 ### 2.1 Run time
 
-The CI run of this release (`.ci/run` in a clean clone of the commit
-before this documentation, 8 cores, `signoff run -j 4`) took 149.0
-CPU-minutes (8857 s user and 85 s system) and 49.2 minutes of wall time, and
-ended in SIGNOFF PASS. One 256-sample record (`make full256`, one core, at
-low priority) ran beside it. Each bench's time is given in the following
-table as the summed wall time of its runs in that CI run; each run is one
-single-threaded ngspice or Icarus process, so this is close to its CPU
-time.
-
-| Bench | Time in the CI run | Runs |
-|---|---|---|
-| trim | 33.9 min (2.9 to 3.6 a point, 7.4 at ff_hot, -40 C) | 9 points |
-| gain | 30.1 min, 1.0 a sample | 30 samples |
-| full | 28.9 min (9.0 to 10.2 a corner) | 3 corners |
-| model | 12.5 min, 4.2 a corner | 3 corners |
-| model, under the trim buffer fault | 20.4 min (4.2 to 8.1 a corner) | 3 corners |
-| power | 9.3 min | tt |
-| fvf | 6.6 min | 3 corners |
-| comp | 4.8 min, 0.16 a sample | 30 samples |
-| flow | 2.6 min of wall time (OpenROAD, several threads) | once |
-| startup, trimdc, logic and the two other faults | 1.8 min together | |
-
-The build, the unit tests, the RTL bench, the routine cases and the sampler
-configuration take the rest, about 5 minutes. On two cores the run should
-take about 5 minutes of build and tests, half of the 130 minutes of
-converter benches, and then the model fault, if its three runs go on one
-core (about 20 minutes): about 90 minutes.
+The sign-off run of this release had not ended when this text was written,
+so its total is not given here. In the first, stopped CI run of this release
+(8 cores, `signoff run -j 4`, with other simulations beside it) the trim
+bench took 47.9 minutes over its nine points and the model bench 25.8
+minutes over its three corners, summed over their ngspice runs, against 33.9
+and 12.5 minutes in the first release. The stress runs and the finer time
+grid after the track start lengthen each trim point, and the model bench's
+sampler runs now hold the trim DAC and five Ron runs. The new skew bench
+adds about one CPU-minute a seed over 30 seeds, and the sampler bench runs
+in both configurations. The whole run is therefore expected well above the
+180 CPU-minutes that let CI land on two cores, and above the 30-minute aim
+on eight; this stands open with the plan's CPU budget.
 
 ## 3 Commands
 
