@@ -165,7 +165,7 @@ corner or point of each extreme.
    * - SNDR, 256 samples
      - as above, bin 124
      -
-     - FULL256
+     - not rerun
      -
      - dB
      - extracted, make full256
@@ -319,11 +319,10 @@ because ngspice has no periodic noise analysis.
 
 These runs are too long for CI and are make targets. Each was run once.
 
-A 256-sample record of the full bench at tt (``make full256``, extracted,
-tone in bin 124) gave 58.16 dB SNDR on this release's logic. Its spectrum is
-shown below.
-
-.. image:: plots/spectrum_256.png
+The 256-sample record of the full bench at tt (``make full256``, extracted,
+tone in bin 124) gave 58.16 dB SNDR on the first release's sampler. It had
+not finished on this release when this text was written, so neither its
+figure nor its spectrum is given here.
 
 With the other channel sampling a flat input 50 ns before each measured
 edge, as in the converter (``make skew_kick``, 30 seeds at tt, extracted,
