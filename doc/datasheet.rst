@@ -120,9 +120,9 @@ reached every bench when this text was written; the figures marked (a)
 are from signoff sim of the same bench on this release's sampler with the
 first reference resistor of 10.5 um (failure note 12.8), (b) from the fvf
 bench with this release's buffer and the first release's sampler as load,
-and (d) from make skew_kick with the 10.5 um resistor. Rows without a mark
-that were not rerun (start-up, Vctrl step) keep the first release's
-figures. Extracted means that
+and (d) from make skew_kick with the 10.5 um resistor. Start-up is given at
+tt alone, from the sign-off run, and the Vctrl step row keeps the first
+release's figures. Extracted means that
 the sampler is simulated from its Magic extraction and the other blocks from
 their schematics with junction areas and estimated wire loads. Model means
 the real-number model with the parameters that the model bench took from
@@ -157,9 +157,9 @@ corner or point of each extreme.
    * - SNDR
      - 64-sample coherent sine, 9.69 MHz, -1 dBFS, code 32, thermal noise
        added from .noise
-     - 54.94 (ff_hot) (a)
-     - 57.63 (a)
-     - 57.63 (tt) (a)
+     - 56.82 (ff_hot)
+     - 57.54
+     - 58.58 (ss_cold)
      - dB
      - extracted, full
    * - SNDR, 256 samples
@@ -271,15 +271,15 @@ corner or point of each extreme.
    * - Vctrl buffer phase margin
      - worst of both loops, hold and track, codes 0 and 63
      - 50.6 (ff_hot) (b)
-     - 53.6 (b)
+     - 53.6
      - 56.3 (ss_cold) (b)
      - deg
      - extracted sampler as load, fvf
    * - Vctrl start-up
      - to 0.5 mV after the supply ramp
-     - 1.14 (tt)
-     - 1.14
-     - 1.60 (ss_cold)
+     -
+     - 2.14
+     -
      - us
      - extracted sampler as load, startup
    * - Vctrl step
@@ -593,9 +593,9 @@ The following budgets of the design plan are not met, and each stands in
 - The RC share of the trim sensitivity at code 0 reaches 0.39 at
   ss_cold, 85 C against 0.25, the Vctrl error at the sampling instant
   1.91 mV (first release, not rerun) at ss_cold against 0.3 mV, and the vref ripple at the
-  comparator clock edges 4.6 mV at tt (a) against 1.1 mV (full bench).
+  comparator clock edges 4.6 mV at tt and 6.4 mV at ss_cold against 1.1 mV (full bench).
 - The conversion error beyond quantisation keeps the 64-sample SNDR at tt
-  (57.63 dB (a)) below the 58 dB aim.
+  (57.54 dB) below the 58 dB aim.
 - The even-order part of the sampling-instant shift at code 63 is 15 to
   21 ps at tt (0.1, 0.6 and 1.1 V inputs, single-switch runs), because MTOP
   still conducts where ct exceeds vdda plus its threshold. The SNDR rows
