@@ -120,9 +120,8 @@ reached every bench when this text was written; the figures marked (a)
 are from signoff sim of the same bench on this release's sampler with the
 first reference resistor of 10.5 um (failure note 12.8), (b) from the fvf
 bench with this release's buffer and the first release's sampler as load,
-and (d) from make skew_kick with the 10.5 um resistor. Start-up is given at
-tt alone, from the sign-off run, and the Vctrl step row keeps the first
-release's figures. Extracted means that
+and (d) from make skew_kick with the 10.5 um resistor. The Vctrl step row
+keeps the first release's figures. Extracted means that
 the sampler is simulated from its Magic extraction and the other blocks from
 their schematics with junction areas and estimated wire loads. Model means
 the real-number model with the parameters that the model bench took from
@@ -277,9 +276,9 @@ corner or point of each extreme.
      - extracted sampler as load, fvf
    * - Vctrl start-up
      - to 0.5 mV after the supply ramp
-     -
+     - 1.99 (ff_hot)
      - 2.14
-     -
+     - 2.20 (ss_cold)
      - us
      - extracted sampler as load, startup
    * - Vctrl step
