@@ -120,8 +120,7 @@ reached every bench when this text was written; the figures marked (a)
 are from signoff sim of the same bench on this release's sampler with the
 first reference resistor of 10.5 um (failure note 12.8), (b) from the fvf
 bench with this release's buffer and the first release's sampler as load,
-and (d) from make skew_kick with the 10.5 um resistor. The Vctrl step row
-keeps the first release's figures. Extracted means that
+and (d) from make skew_kick with the 10.5 um resistor. Extracted means that
 the sampler is simulated from its Magic extraction and the other blocks from
 their schematics with junction areas and estimated wire loads. Model means
 the real-number model with the parameters that the model bench took from

@@ -84,7 +84,7 @@ given in the following table.
 | Model against transistors, shift over 64 codes | at most 3 ps | 0.16 ps | 0.42 ps (ss_cold) | model and extracted | sign-off, bench model |
 | Vctrl buffer phase margin | at least 45 deg | 53.6 deg | 50.6 deg (ff_hot) (b) | extracted sampler as load | sign-off, bench fvf |
 | Vctrl start-up to 0.5 mV | at most 10 us | 2.14 us | 2.20 us (ss_cold) | extracted sampler as load | sign-off, bench startup |
-| Vctrl monotonic in code (own row) | at least 2 mV a step | not rerun (c) |  | schematic | sign-off, bench trimdc |
+| Vctrl monotonic in code (own row) | at least 2 mV a step | 4.29 mV | 4.05 mV (ss_cold) | schematic | sign-off, bench trimdc |
 | Channel skew at code 32, 30 seeds, sigma (own row) | at most 3.3 ps | 2.72 ps (d) | tt only | extracted, schematic mismatch | sign-off, bench skew |
 | Worst bootsw terminal voltage, trim bench (own row) | at most 1.95 V | 1.859 V | 2.023 V (ff_hot, -40 C), pending | extracted | sign-off, bench trim |
 | Worst bootsw terminal voltage, sampler bench (own row) | at most 1.95 V | 1.873 V (a) | 1.963 V (ff_hot), pending | extracted | sign-off, bench sampler |
@@ -102,11 +102,9 @@ written, so some figures come from single-bench runs, marked in the table:
 sampler with the first reference resistor of 10.5 um (doc/failures.rst
 12.8), whose discharge current was 8% lower; the sampler stress at ff_hot is
 from the 9.5 um release. (b) `signoff sim` of the fvf bench with this
-release's buffer and the first release's sampler as load. (c) not rerun on
-this release outside the sign-off run; the first release gave 4.28 mV
-(4.05 mV at ss_cold) for the smallest Vctrl step. (d) `make skew_kick`, the skew bench with the other
+release's buffer and the first release's sampler as load. (d) `make skew_kick`, the skew bench with the other
 channel sampling before each edge, 30 seeds, 10.5 um resistor. The SNDR,
-power, gain, comparator, trim, model and start-up rows and the typical
+power, gain, comparator, trim, model, trim DAC and start-up rows and the typical
 phase margin are from the sign-off run of this release.
 
 The sign-off of this release ends SIGNOFF OPEN for both configurations.
