@@ -25,7 +25,7 @@ vinn_src vinn_s 0 sin(0.6 {-amplitude} {fin} 0 0 {phase})
 rinn     vinn_s vinn 50
 
 * ----------------------------------------------------------------------------
-* Power over two conversions a channel
+* Power over one conversion a channel
 * ----------------------------------------------------------------------------
 
 * KLU and bypass for speed, with the default relative tolerance of the
@@ -33,14 +33,17 @@ rinn     vinn_s vinn 50
 .option reltol=1e-3 method=trap klu bypass=1
 
 * From the channel 1 sampling edge at 129.85 ns, after one warm-up
-* conversion. Four conversions a channel gave the same total within 0.1%.
-.tran 0.25n 340n
+* conversion, over one period of both channels: one conversion each. Four
+* conversions a channel gave the same total within 0.1% of two, and one gave
+* 0.860 mW against 0.851 mW over two with the 9.5 um discharge reference
+* (1%, the reference's own current in it).
+.tran 0.25n 240n
 .save v(vdda_s) v(vccd_s) v(vref_s) i(vdda_src) i(vccd_src) i(vref_src) v(clk)
 + v(xdut.comp_clk1) v(xdut.dac1_p_8) v(xdut.dac1_n_8) v(xdut.dec1pb)
 
-.meas tran analog_mw    avg par('-1e3 * v(vdda_s) * i(vdda_src)') from=129.85n to=329.85n
-.meas tran logic_mw     avg par('-1e3 * v(vccd_s) * i(vccd_src)') from=129.85n to=329.85n
-.meas tran reference_mw avg par('-1e3 * v(vref_s) * i(vref_src)') from=129.85n to=329.85n
+.meas tran analog_mw    avg par('-1e3 * v(vdda_s) * i(vdda_src)') from=129.85n to=229.85n
+.meas tran logic_mw     avg par('-1e3 * v(vccd_s) * i(vccd_src)') from=129.85n to=229.85n
+.meas tran reference_mw avg par('-1e3 * v(vref_s) * i(vref_src)') from=129.85n to=229.85n
 .meas tran total_mw     param='analog_mw + logic_mw + reference_mw'
 
 * Delays of the synthesised logic in the first conversion. The input is

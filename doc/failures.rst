@@ -839,5 +839,53 @@ resistor, gave a largest step of 4.02 ps at ss_cold and 85 C against the
 4 ps row, because the shared reference's current falls with the supply and
 rises with the resistor corner. A 9.5 um resistor raises the discharge
 current by about 8%: 3.68 ps there, and a span of -70.0 and +68.2 ps at
-ff_hot, -40 C (signoff sim, trim, four points).
+ff_hot, -40 C (signoff sim, trim, four points). That still missed the
+plan's 3.6 ps target, and 9 um gives 3.50 ps at ss_cold, 85 C and a span of
+-67.5 and +65.8 ps at ff_hot, -40 C (signoff sim, trim, those two points,
+extracted sampler), which holds 50 ps plus 3 sigma of the 2.68 ps skew
+(58.0 ps) on both sides.
 
+
+12.9 The trim-buffer fault stopped the model bench
+--------------------------------------------------
+
+With the two trim buffer inputs exchanged (tests/faults/trim_buffer_inputs.patch),
+channel 2's Vctrl no longer moves with the code, and the threshold taken
+from the switch's Ron refused five Ron runs at one Vctrl: the model bench
+exited with "Ron is not positive or Vctrl repeats", and a crash is no catch,
+so the fault check failed in the sign-off run of the redrawn sampler. Where
+Vctrl2 spans less than 1 mV over the five sampler codes, the model now
+takes a flat instant at the transistors' mean shift, the routine sees no
+response and keeps code 32, and the bench goes on to the residual runs, as
+the plan asks, so the fault fails residual_plus50 (signoff sim model, tt, on
+a patched copy).
+
+12.10 The planted missing via lost its line
+-------------------------------------------
+
+The sampler's missing-via patch named the 10.5 um reference resistor, and
+after the change to 9.5 um (12.8) it no longer applied: the fault check
+reported the patch's failure as an error. The patch now names the line of
+the 9 um resistor.
+
+12.11 The sign-off run over its CPU and wall time
+-------------------------------------------------
+
+The sign-off run of the redrawn sampler took 86 minutes on CI. Sign-off
+runs one bench at a time, each over its corners and samples, and splits its
+cores evenly over the planted faults, so with four cores the nine trim
+points took three rounds and the model fault ran its three corners one after
+another. Three changes, each checked against the run before it on the same
+seeds: the skew bench calibrates channel 1 with two ramps 100 ps either side
+of the residual runs' ramp instead of five and a falling one, 6 runs a seed
+in place of 10 (0.1801 and 1.5605 ps on seeds 1 and 2 against 0.1800 and
+1.5587 ps, 54 against 78 CPU-seconds a seed); the model bench takes its five
+sampler points from its own 64-code sweep and runs only the five Ron runs
+and the residual runs beside it (the same codes, residuals and image at tt,
+agreement 0.12 against 0.16 ps, 592 against 742 CPU-seconds); the power
+bench averages over one conversion of each channel, a whole period, instead
+of two (0.860 mW against 0.851 mW, with the 9 um reference in the first and
+the 9.5 um one in the second), which shortens its single run, the longest of
+the sign-off, by a third; and sign-off runs six simulations at once. A gain bench with a 0.5 ns step limit in place
+of 0.25 ns was tried and dropped: one seed's mismatch moved from 0.041% to
+0.022%.

@@ -352,8 +352,8 @@ set bootsw_width [grid [expr {[lindex $gaps end] + 2.0}]]
 begin dref {vssa vdda vb} {vb vssa}
 transistor MREF n 5.5 1 4 vb vb vssa vssa 1
 
-# 9.5 um in two legs of 4.75 um
-lassign [resistor RREF 4.75 2] vb_x vb_y vdda_x vdda_y
+# 9 um in two legs of 4.5 um
+lassign [resistor RREF 4.5 2] vb_x vb_y vdda_x vdda_y
 via1 $vb_x $vb_y v
 tap s vb $vb_x $vb_y
 via1 $vdda_x $vdda_y v

@@ -173,9 +173,35 @@ def fit_instant(vctrl, shift, vth):
             "fit_residual_ps": float(np.max(np.abs(error)))}
 
 
-def sampler_points(path):
-    """(Vctrl, shift in ps, [(Ron, gate-source, Vctrl)]) of channel 2 at each code of the sampler run."""
-    cal, rows, ron = [], {}, {}
+# A quarter of the string's 4 mV step: a trim DAC whose Vctrl2 spans less over
+# the sampler's five codes does not move channel 2 with the code.
+FLAT_V = 1e-3
+
+
+def characterise(vctrl, shift, ron):
+    """The instant's terms from the sampler points, or a flat instant.
+
+    Where Vctrl2 does not move with the code, neither the threshold nor the
+    slope of the instant can be found, and the model gets the instant that
+    the transistors gave: the mean shift at every code, ramp and RC terms
+    zero. The routine then sees no response, and the bench goes on to the
+    residual runs, so that such a trim path fails a residual row instead of
+    stopping the bench.
+    """
+    vctrl = np.asarray(vctrl, float)
+    shift = np.asarray(shift, float)
+    if len(vctrl) and np.ptp(vctrl) < FLAT_V:
+        error = shift - shift.mean()
+        return {"instant_t0_ps": float(shift.mean()), "instant_ramp_ps_per_v": 0.0,
+                "instant_rc_ps_v": 0.0, "instant_vth_v": 0.0,
+                "fit_rms_ps": math.sqrt(np.mean(error**2)),
+                "fit_residual_ps": float(np.max(np.abs(error)))}, True
+    return fit_instant(vctrl, shift, threshold(ron)), False
+
+
+def ron_points(path):
+    """[(Ron, gate-source, Vctrl)] of the channel 2 p switch at each code of the Ron run."""
+    ron = {}
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
             fields = line.split()
@@ -187,31 +213,24 @@ def sampler_points(path):
                 raise BenchError(f"{path} line {number} has a bad number: {line.strip()}")
             if not all(map(math.isfinite, values)):
                 raise BenchError(f"{path} line {number} is not finite: {line.strip()}")
-            if fields[0] == "cal" and len(values) == 3:
-                cal.append(values)
-            elif fields[0] == "ch2" and len(values) == 4:
-                point, direction, held, vctrl = values
-                rows.setdefault(int(point), {})[direction > 0] = (held, vctrl)
-            elif fields[0] == "ron" and len(values) == 4 and int(values[0]) not in ron:
-                ron[int(values[0])] = tuple(values[1:])
-            else:
+            if fields[0] != "ron" or len(values) != 4 or int(values[0]) in ron:
                 raise BenchError(f"{path} line {number} not understood: {line.strip()}")
-    try:
-        measure, pedestal1, reference = ramp_skew.calibration(cal)
-    except ramp_skew.InputError as error:
-        raise BenchError(f"{path}: {error}")
+            ron[int(values[0])] = tuple(values[1:])
     points = list(range(len(TRIM_CODES)))
-    if sorted(rows) != points or any(len(r) != 2 for r in rows.values()):
-        raise BenchError(f"{path}: each code needs a rising and a falling ramp")
     if sorted(ron) != points:
         raise BenchError(f"{path}: each code needs its Ron run")
-    vctrl, shift = [], []
-    for point in sorted(rows):
-        (rise, level), (fall, _) = rows[point][True], rows[point][False]
-        pedestal2 = 0.5*(rise + fall)
-        vctrl.append(level)
-        shift.append(float(measure(rise - pedestal2 + pedestal1) - measure(reference)))
-    return vctrl, shift, [ron[point] for point in points]
+    return [ron[point] for point in points]
+
+
+def sweep_curve(path):
+    """(instant function, 64 transistor shifts in ps) of the sweep's held.txt."""
+    try:
+        cal, _, ch2, _ = ramp_skew.parse(path)
+        measure, pedestal1, reference = ramp_skew.calibration(cal)
+        shift, _ = ramp_skew.trim_curve(ch2, measure, pedestal1, reference)
+    except ramp_skew.InputError as error:
+        raise BenchError(f"sweep: {error}")
+    return measure, shift
 
 
 # ----------------------------------------------------------------------------
@@ -363,15 +382,28 @@ def main():
     values["vctrl1_v"] = table[CODES // 2][0]
     ref_tap = table[CODES // 2][2]
 
-    # sampler at five codes of the trim DAC
+    # transistor trim path at all 64 codes: the agreement row's curve, and
+    # the sampler points of the model at five of them
+    off = [(".csparam ron_runs = 1", ".csparam ron_runs = 0"),
+           (".csparam stress_runs = 1", ".csparam stress_runs = 0")]
+    folder = os.path.join(run, "sweep")
+    ngspice(compose("bench/trim.sp", folder, header, netlist, root, off))
+    measure, transistor_shift = sweep_curve(os.path.join(folder, "held.txt"))
+    vctrl = [vctrl2[code] for code in TRIM_CODES]
+    shift = [transistor_shift[code] for code in TRIM_CODES]
+
+    # Ron of the switch at the same five codes, for its threshold
     folder = os.path.join(run, "sampler")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "codes.spice"), "w") as stream:
         for index, code in enumerate(TRIM_CODES):
             stream.write(f".csparam code_{index} = {code}\n")
     ngspice(compose("bench/model_sampler.sp", folder, header, netlist, root))
-    vctrl, shift, ron = sampler_points(os.path.join(folder, "held.txt"))
-    fit = fit_instant(vctrl, shift, threshold(ron))
+    ron = ron_points(os.path.join(folder, "held.txt"))
+    fit, flat = characterise(vctrl, shift, ron)
+    if flat:
+        print(f"the trim DAC's Vctrl2 spans {1e3*np.ptp(vctrl):.3f} mV over codes "
+              f"{', '.join(map(str, TRIM_CODES))}: the model's instant is flat")
     values.update(fit)
 
     # gain and offset of channel 1's blocks
@@ -403,22 +435,16 @@ def main():
     binary = icarus(MODEL_SOURCES, "search_top", folder, root)
     searches = {skew: search(binary, params, skew, folder) for skew in SKEWS_PS}
 
-    # transistor trim path: all codes, then each searched code with its skew
-    replace = [(".csparam ron_runs = 1", ".csparam ron_runs = 0"),
-               (".csparam stress_runs = 1", ".csparam stress_runs = 0")]
+    # each searched code with its skew on the transistors, against the
+    # sweep's calibration: same deck, corner and sample, so the same ramps
+    replace = off + [("while i < 6", "while i < 0"), ("while run < 66", "while run < 0")]
     for letter, skew in zip("ab", SKEWS_PS):
         replace += [(f".csparam residual_code_{letter} = -1",
                      f".csparam residual_code_{letter} = {searches[skew][0]}"),
                     (f".csparam residual_skew_{letter} = 0",
                      f".csparam residual_skew_{letter} = {skew:g}")]
-    folder = os.path.join(run, "sweep")
+    folder = os.path.join(run, "residual")
     ngspice(compose("bench/trim.sp", folder, header, netlist, root, replace))
-    try:
-        cal, _, ch2, _ = ramp_skew.parse(os.path.join(folder, "held.txt"))
-        measure, pedestal1, reference = ramp_skew.calibration(cal)
-        transistor_shift, _ = ramp_skew.trim_curve(ch2, measure, pedestal1, reference)
-    except ramp_skew.InputError as error:
-        raise BenchError(f"sweep: {error}")
     left = residuals(os.path.join(folder, "residual.txt"), measure)
 
     # image of the model with the larger residual

@@ -23,12 +23,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_bench as mb  # noqa: E402
 import ramp_skew  # noqa: E402
 
-# the trim bench with the code sweep, the Ron and the stress runs left out,
-# and one residual run at code 32
+# The trim bench with the code sweep, the Ron and the stress runs left out,
+# and one residual run at code 32. The calibration keeps two rising ramps of
+# channel 1, 100 ps either side of the residual runs' ramp: the skew at code
+# 32 lies within a few ps of it, where the held voltage is linear in the
+# delay, so their secant gives the slope. The residual runs bring their own
+# pedestals.
 REPLACE = [(".csparam residual_code_a = -1", ".csparam residual_code_a = 32"),
            (".csparam ron_runs = 1", ".csparam ron_runs = 0"),
            (".csparam stress_runs = 1", ".csparam stress_runs = 0"),
-           ("while run < 66", "while run < 0")]
+           ("while run < 66", "while run < 0"),
+           ("let offsets = (vector(5) - 2)*100p", "let offsets = (2*vector(2) - 1)*100p"),
+           ("while i < 6", "while i < 2")]
+SPAN_PS = 100.0
 
 # Every edge 50 ns later, and the idle channel's clock pulsing from 1 ns, so
 # that it samples the flat input at 26.05 ns. The time grid moves with the
@@ -207,6 +214,28 @@ def mask(text, group, mapping):
 
 
 # ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+
+def secant(cal):
+    """Instant in ps against held voltage, from the rising ramps at -100 and
+    +100 ps: a ramp delayed by d ps reads as a sample taken d ps early."""
+    rising = {round(offset, 3): held for direction, offset, held in cal if direction > 0}
+    if sorted(rising) != [-SPAN_PS, SPAN_PS] or len(rising) != len(cal):
+        raise ramp_skew.InputError("calibration needs one rising ramp at -100 ps "
+                                   "and one at +100 ps, and nothing else")
+    slope = (rising[SPAN_PS] - rising[-SPAN_PS])/(2*SPAN_PS)
+    if slope == 0:
+        raise ramp_skew.InputError("held voltage does not move with the ramp delay")
+    middle = 0.5*(rising[SPAN_PS] + rising[-SPAN_PS])
+
+    def instant(value):
+        return -(value - middle)/slope
+
+    return instant
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
@@ -231,7 +260,7 @@ def main(argv=None):
                           os.getcwd(), replace))
     cal, _, _, _ = ramp_skew.parse(os.path.join(folder, "held.txt"))
     try:
-        measure, _, _ = ramp_skew.calibration(cal)
+        measure = secant(cal)
     except ramp_skew.InputError as error:
         raise mb.BenchError(f"skew32: {error}")
     left = mb.residuals(os.path.join(folder, "residual.txt"), measure)

@@ -55,6 +55,37 @@ def test_fit_refuses_repeated_vctrl():
         mb.fit_instant([1.36]*5, [0.0, 0.1, 0.2, 0.3, 0.4], 0.6)
 
 
+def test_a_trim_dac_that_does_not_move_vctrl2_gives_a_flat_instant():
+    # the Ron rows would refuse a threshold: every row at the same Vctrl
+    ron = [(120.0, 1.1, 1.36)]*5
+    fit, flat = mb.characterise([1.3600, 1.3601, 1.3600, 1.3602, 1.3601],
+                                [0.2, 0.4, 0.3, 0.1, 0.5], ron)
+    assert flat
+    assert fit["instant_t0_ps"] == pytest.approx(0.3)
+    assert fit["instant_ramp_ps_per_v"] == 0 and fit["instant_rc_ps_v"] == 0
+    assert fit["fit_residual_ps"] == pytest.approx(0.2)
+    codes = mb.instant(np.linspace(1.2, 1.5, 64), fit["instant_t0_ps"],
+                       fit["instant_ramp_ps_per_v"], fit["instant_rc_ps_v"], fit["instant_vth_v"])
+    assert np.allclose(codes, 0.3)
+
+
+def test_a_moving_vctrl2_is_fitted_at_the_switch_threshold():
+    vctrl = np.array([1.206, 1.282, 1.359, 1.435, 1.512])
+    # 1/Ron = 0.01 (Vgs - 0.5), Vgs = Vctrl - 0.1: threshold 0.6 V of Vctrl
+    ron = [(1/(0.01*(v - 0.1 - 0.5)), v - 0.1, v) for v in vctrl]
+    fit, flat = mb.characterise(vctrl, mb.instant(vctrl, -1500.0, 900.0, 60.0, 0.6), ron)
+    assert not flat
+    assert fit["instant_vth_v"] == pytest.approx(0.6, abs=1e-9)
+    assert fit["instant_ramp_ps_per_v"] == pytest.approx(900.0, rel=1e-6)
+
+
+def test_a_span_of_twice_the_flat_limit_is_fitted_not_flattened():
+    vctrl = 1.36 + 2*mb.FLAT_V*np.linspace(0, 1, 5)
+    with pytest.raises(mb.BenchError):
+        # the points are distinct, so the threshold is sought and refused here
+        mb.characterise(vctrl, [0.0]*5, [(120.0, 1.1, v) for v in [1.36]*5])
+
+
 def test_fit_refuses_a_threshold_in_the_window():
     vctrl = np.array([1.206, 1.282, 1.359, 1.435, 1.512])
     with pytest.raises(mb.BenchError):
@@ -87,47 +118,77 @@ def test_threshold_refuses_bad_rows(rows):
 
 
 # ----------------------------------------------------------------------------
-# Sampler run
+# Ron run and sweep
 # ----------------------------------------------------------------------------
 
-# rising calibration ramps read 0.9 mV less a ps of delay; pedestal 1 mV
-HELD0, SLOPE, PEDESTAL1 = -0.24, -0.0009, 0.001
-SHIFTS = [-80.0, -40.0, 0.0, 40.0, 90.0]
+def ron_lines():
+    return "".join(f"ron {point} {r} {g} {c}\n" for point, (r, g, c) in enumerate(ron_rows()))
 
 
-def sampler_lines(shifts=SHIFTS, pedestal2=-0.002, ron=True):
-    lines = [f"cal 1 {offset} {HELD0 + SLOPE*offset}" for offset in (-200, -100, 0, 100, 200)]
-    lines.append(f"cal -1 0 {-HELD0 + 2*PEDESTAL1}")
-    for point, shift in enumerate(shifts):
-        rise = HELD0 - SLOPE*shift + pedestal2 - PEDESTAL1
-        vctrl = 1.22 + 0.07*point
-        lines += [f"ch2 {point} 1 {rise} {vctrl}", f"ch2 {point} -1 {2*pedestal2 - rise} {vctrl}"]
-    if ron:
-        lines += [f"ron {point} {r} {g} {c}" for point, (r, g, c) in enumerate(ron_rows())]
-    return "\n".join(lines) + "\n"
-
-
-def test_sampler_points_of_a_known_run(tmp_path):
+def test_ron_points_of_a_known_run(tmp_path):
     path = tmp_path / "held.txt"
-    path.write_text(sampler_lines())
-    vctrl, shift, ron = mb.sampler_points(path)
-    assert shift == pytest.approx(SHIFTS, abs=1e-6)
-    assert vctrl == pytest.approx([1.22, 1.29, 1.36, 1.43, 1.50])
-    assert np.allclose(ron, ron_rows(), rtol=1e-9)
+    path.write_text(ron_lines())
+    assert np.allclose(mb.ron_points(path), ron_rows(), rtol=1e-9)
 
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("ron 3", "ron 2"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ron 4")),
-    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ch2 1 -1")),
     lambda text: text.replace("ron 1 ", "ron 1 x"),
     lambda text: text + "ron 5 1 2\n",
+    lambda text: text + "ron 5 nan 1.1 1.3\n",
     lambda text: text + "vgs 2 1.4 1.4 1.4 1.4\n"])
-def test_sampler_points_refuse_bad_runs(tmp_path, change):
+def test_ron_points_refuse_bad_runs(tmp_path, change):
     path = tmp_path / "held.txt"
-    path.write_text(change(sampler_lines()))
+    path.write_text(change(ron_lines()))
     with pytest.raises(mb.BenchError):
-        mb.sampler_points(path)
+        mb.ron_points(path)
+
+
+def test_ron_points_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        mb.ron_points(tmp_path / "held.txt")
+
+
+# rising calibration ramps read 0.9 mV less a ps of delay; pedestal 1 mV
+HELD0, SLOPE, PEDESTAL1 = -0.24, -0.0009, 0.001
+
+
+def sweep_lines(shifts, pedestal2=-0.002):
+    lines = [f"cal 1 {offset} {HELD0 + SLOPE*offset}" for offset in (-200, -100, 0, 100, 200)]
+    lines.append(f"cal -1 0 {-HELD0 + 2*PEDESTAL1}")
+    for code, shift in enumerate(shifts):
+        rise = HELD0 - SLOPE*shift + pedestal2 - PEDESTAL1
+        lines.append(f"ch2 {code} 1 {rise} {1.22 + 0.0044*code}")
+        if code in (0, 63):
+            lines.append(f"ch2 {code} -1 {2*pedestal2 - rise} {1.22 + 0.0044*code}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sweep_curve_of_a_known_run(tmp_path, sign):
+    shifts = sign*np.linspace(-80.0, 90.0, 64)
+    path = tmp_path / "held.txt"
+    path.write_text(sweep_lines(shifts))
+    measure, shift = mb.sweep_curve(path)
+    assert shift == pytest.approx(shifts, abs=1e-6)
+    # the calibration it hands on reads a held voltage as its instant
+    assert measure(HELD0 - SLOPE*10.0) - measure(HELD0) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_sweep_curve_needs_every_code(tmp_path):
+    path = tmp_path / "held.txt"
+    text = sweep_lines(np.zeros(64))
+    path.write_text("\n".join(l for l in text.splitlines() if not l.startswith("ch2 17 ")) + "\n")
+    with pytest.raises(mb.BenchError):
+        mb.sweep_curve(path)
+
+
+def test_sweep_curve_refuses_a_garbled_line(tmp_path):
+    path = tmp_path / "held.txt"
+    path.write_text(sweep_lines(np.zeros(64)).replace("ch2 5 1", "ch2 5 one"))
+    with pytest.raises(mb.BenchError):
+        mb.sweep_curve(path)
 
 
 # ----------------------------------------------------------------------------

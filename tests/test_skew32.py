@@ -74,3 +74,49 @@ def test_an_unknown_group_fails(mapping, extracted):
 def test_a_shorted_dummy_is_left_alone(mapping, extracted):
     text = extracted.replace("C0 top1 vssa 1f", "X9 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1\nC0 top1 vssa 1f")
     assert "X9" not in masked_devices(skew32.mask(text, "switch", mapping))
+
+
+# ----------------------------------------------------------------------------
+# Two-point calibration
+# ----------------------------------------------------------------------------
+
+def linear_cal(slope_v_per_ps, middle_v=0.01):
+    return [[1, -100.0, middle_v - 100*slope_v_per_ps], [1, 100.0, middle_v + 100*slope_v_per_ps]]
+
+
+def test_a_held_voltage_one_ps_of_slope_above_the_middle_reads_one_ps_early():
+    measure = skew32.secant(linear_cal(0.5e-3))
+    assert measure(0.01 + 0.5e-3) == pytest.approx(-1.0, abs=1e-9)
+    assert measure(0.01 - 1.5e-3) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_twice_the_slope_halves_the_instant():
+    assert skew32.secant(linear_cal(1e-3))(0.011) == pytest.approx(-1.0, abs=1e-9)
+    assert skew32.secant(linear_cal(0.5e-3))(0.011) == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_the_ramps_in_either_order_give_the_same_instant():
+    cal = linear_cal(0.5e-3)
+    assert skew32.secant(cal[::-1])(0.0105) == pytest.approx(skew32.secant(cal)(0.0105))
+
+
+def test_a_missing_ramp_fails():
+    with pytest.raises(skew32.ramp_skew.InputError):
+        skew32.secant(linear_cal(0.5e-3)[:1])
+
+
+def test_a_ramp_at_another_offset_fails():
+    cal = linear_cal(0.5e-3) + [[1, 0.0, 0.01]]
+    with pytest.raises(skew32.ramp_skew.InputError):
+        skew32.secant(cal)
+
+
+def test_a_falling_ramp_is_not_taken_for_a_rising_one():
+    cal = [[1, -100.0, 0.0], [-1, 100.0, 0.1]]
+    with pytest.raises(skew32.ramp_skew.InputError):
+        skew32.secant(cal)
+
+
+def test_a_flat_calibration_fails():
+    with pytest.raises(skew32.ramp_skew.InputError):
+        skew32.secant(linear_cal(0.0))

@@ -14,13 +14,13 @@ C {devices/opin.sym} -420 -400 0 0 {name=p3 lab=vb}
 T {reference current} -20 -440 0 0 0.3 0.3 {}
 T {One reference for all four switches, so its own error moves both
 channels alike and only each switch's MCS is left to mismatch.} -20 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -250 0 0 {name=RREF W=0.35 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -250 0 0 {name=RREF W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -280 0 0 {name=lrp lab=vdda}
 C {devices/lab_pin.sym} 0 -220 0 0 {name=lrm lab=vb}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=lrb lab=vssa}
-T {about 11 kOhm: sets the discharge current, and with
-it the largest step (3.7 ps at ss_cold, 85 C) and the
-span at ff_hot, -40 C (about -69 and +68 ps)} 40 -290 0 0 0.2 0.2 {}
+T {about 10.5 kOhm: sets the discharge current, and with
+it the largest step (at ss_cold, 85 C, under 3.6 ps) and
+the span at ff_hot, -40 C (over 50 ps plus 3 sigma)} 40 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -250 0 0 {name=MREF L=1 W=11 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
