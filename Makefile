@@ -14,10 +14,9 @@ CELL_V   := $(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Sign-off runs at most six simulations at once. It runs one bench at a
-# time, each over its corners and samples, and splits the cores evenly over
-# the three planted faults, so six gives the nine trim points two rounds and
-# the model fault's three corners two. With eight at once on an eight-core
+# Sign-off runs at most six simulations at once, and after the benches it
+# splits them evenly over the three planted faults, so six gives the nine
+# trim points two rounds and the model fault's three corners two. With eight at once on an eight-core
 # machine each run took up to a third more CPU time (a trim point 3.5
 # CPU-minutes alone, 4.7 in such a run), and CI has 180 CPU-minutes.
 JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)

@@ -115,17 +115,12 @@ channel gain of the gain bench, 475 LSB/V at tt).
 The characteristics are those of the sign-off run of this release
 (``signoff run signoff/almtic.toml`` in a clean clone) at tt (1.8 V, 27 C),
 ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C),
-with the trim rows at -40 C and 85 C at each corner. That run had not
-reached every bench when this text was written; the figures marked (a)
-are from signoff sim of the same bench on this release's sampler with the
-first reference resistor of 10.5 um (failure note 12.8), (b) from the fvf
-bench with this release's buffer and the first release's sampler as load,
-and (d) from make skew_kick with the 10.5 um resistor. Extracted means that
-the sampler is simulated from its Magic extraction and the other blocks from
-their schematics with junction areas and estimated wire loads. Model means
-the real-number model with the parameters that the model bench took from
-block runs at that corner. They are given in the following table, with the
-corner or point of each extreme.
+with the trim bench also at -40 C and 85 C at each corner. Extracted means
+that the sampler is simulated from its Magic extraction and the other blocks
+from their schematics with junction areas and estimated wire loads. Model
+means the real-number model with the parameters that the model bench took
+from block runs at that corner. They are given in the following table, with
+the corner or point of each extreme.
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +150,9 @@ corner or point of each extreme.
    * - SNDR
      - 64-sample coherent sine, 9.69 MHz, -1 dBFS, code 32, thermal noise
        added from .noise
-     - 56.82 (ff_hot)
-     - 57.54
-     - 58.58 (ss_cold)
+     - 56.64 (ff_hot)
+     - 56.95
+     - 58.26 (ss_cold)
      - dB
      - extracted, full
    * - SNDR, 256 samples
@@ -170,7 +165,7 @@ corner or point of each extreme.
    * - Power, all supplies and vref
      - logic as the kit's transistors
      -
-     - 0.851
+     - 0.860
      -
      - mW
      - extracted, power
@@ -185,28 +180,28 @@ corner or point of each extreme.
      - 30 seeds, magnitude
      - 0.001
      -
-     - 0.041
+     - 0.039
      - %
      - extracted, schematic mismatch, gain
    * - Channel 2 shift, earliest
      - codes 0 to 63
-     - -103.7 (ss_cold, 85 C)
-     - -86.2
-     - -70.0 (ff_hot, -40 C)
+     - -99.8 (ss_cold, 85 C)
+     - -83.2
+     - -67.5 (ff_hot, -40 C)
      - ps
      - extracted, trim
    * - Channel 2 shift, latest
      - codes 0 to 63
-     - 68.2 (ff_hot, -40 C)
-     - 85.0
-     - 108.0 (ss_cold, 85 C)
+     - 65.8 (ff_hot, -40 C)
+     - 81.8
+     - 103.0 (ss_cold, 85 C)
      - ps
      - extracted, trim
    * - Trim step
      - adjacent codes
-     - 2.17 (ff_hot, -40 C)
-     - 2.63 to 2.79
-     - 3.68 (ss_cold, 85 C)
+     - 2.09 (ff_hot, -40 C)
+     - 2.53 to 2.67
+     - 3.50 (ss_cold, 85 C)
      - ps
      - extracted, trim
    * - Channel 2 shift at code 32
@@ -219,7 +214,7 @@ corner or point of each extreme.
    * - Channel 2 shift at code 32, random
      - sigma over 30 seeds
      -
-     - 2.72 (d)
+     - 2.38
      -
      - ps
      - extracted, schematic mismatch, skew
@@ -227,8 +222,8 @@ corner or point of each extreme.
      - gate-source, gate-drain, drain-source, codes 0 and 63, full-scale
        input
      - 1.760 (ss_cold, 85 C)
-     - 1.859
-     - 2.023 (ff_hot, -40 C)
+     - 1.876
+     - 2.032 (ff_hot, -40 C)
      - V
      - extracted, trim
    * - Switch gate-source voltage
@@ -240,37 +235,37 @@ corner or point of each extreme.
      - extracted, trim
    * - Skew left after the search
      - bench skew +50 ps on ck2
-     - -1.13 (ff_hot)
-     - 0.80
-     - 0.80 (tt)
+     - -1.16 (ss_cold)
+     - -0.12
+     - 0.61 (ff_hot)
      - ps
      - search on the model, extracted trim path, model
    * - Skew left after the search
      - bench skew -50 ps on ck2
-     - -1.31 (tt)
-     - -1.31
-     - -0.34 (ss_cold)
+     - -0.46 (tt)
+     - -0.46
+     - 0.62 (ss_cold)
      - ps
      - as above
    * - Interleaving image after trim
      - 9.7 MHz, -1 dBFS, 0.15% gain mismatch, larger skew left
-     - -62.75 (ss_cold)
-     - -62.59
-     - -62.59 (tt)
+     - -62.72 (ss_cold)
+     - -62.61
+     - -62.61 (tt)
      - dBc
      - model
    * - Model against transistors
      - largest shift difference, 64 codes
-     - 0.16 (tt)
-     - 0.16
-     - 0.42 (ss_cold)
+     - 0.11 (tt)
+     - 0.11
+     - 0.26 (ss_cold)
      - ps
      - model and extracted, model
    * - Vctrl buffer phase margin
      - worst of both loops, hold and track, codes 0 and 63
-     - 50.6 (ff_hot) (b)
+     - 50.6 (ff_hot)
      - 53.6
-     - 56.3 (ss_cold) (b)
+     - 56.3 (ss_cold)
      - deg
      - extracted sampler as load, fvf
    * - Vctrl start-up
@@ -309,7 +304,11 @@ router or DRC violation.
 
 The noise added in the SNDR runs is 47.5 uV a side from the sampler and
 178.6 uV differential from the comparator, estimates of .noise at tt,
-because ngspice has no periodic noise analysis.
+because ngspice has no periodic noise analysis. The output spectrum of the
+full bench at tt in the sign-off run (56.9 dB SNDR, extracted sampler) is
+shown below.
+
+.. image:: plots/spectrum_tt.png
 
 
 3.1 Records outside CI
@@ -330,23 +329,25 @@ so the kick of each discharge on the shared bias line settles before the
 other channel's edge. The same 30 seeds with one device group's mismatch at
 a time (``make skew_groups``) gave the shares of doc/failures.rst 12.1: on
 the first release's sampler the discharge reference took 8.89 ps and the
-clock buffer 7.06 ps of 10.46 ps, and on this one 1.37 ps, 1.75 ps and
-0.97 ps for the Vctrl buffers.
+clock buffer 7.06 ps of 10.46 ps, and on this one (with the 10.5 um
+resistor) 1.37 ps, 1.75 ps and 0.97 ps for the Vctrl buffers. The sign-off
+run's skew bench, without the other channel's kick, gives -4.85 to +3.19 ps
+and 2.38 ps sigma over the same 30 seeds on the 9 um resistor.
 
 The model's records use the parameters that the sign-off's model bench took
 at tt (``make density`` and ``make model_spectrum`` with MODEL_RUN naming
 the sign-off run of this release), and they are the model's, not the
 transistors'. The model has an ideal quantiser with the gain, offset and
 noise of the block runs and no DAC mismatch, so its code density (2^20
-samples) shows only noise: DNL -0.043 to +0.035 LSB, INL -0.030 to
-+0.027 LSB, no missing code, as shown below.
+samples) shows only noise: DNL -0.038 to +0.035 LSB, INL -0.027 to
++0.028 LSB, no missing code, as shown below.
 
 .. image:: plots/model_density.png
 
-The routine on the model at a +50 ps bench skew chose code 14, leaving
-1.19 ps in the model, and a 16384-sample record there (9.70 MHz, -1 dBFS)
-gives 60.56 dB SNDR, 86.0 dB SFDR and an image of -88.5 dBc. The spectrum
-is shown below.
+The routine on the model at a +50 ps bench skew chose code 13, leaving
+0.30 ps in the model, and a 16384-sample record there (9.70 MHz, -1 dBFS)
+gives 60.56 dB SNDR, 85.7 dB SFDR and an image of -100.0 dBc, the model
+having no gain mismatch in this record. The spectrum is shown below.
 
 .. image:: plots/model_spectrum.png
 
@@ -520,23 +521,23 @@ left are given in the following table (sign-off, bench model).
      - Skew left
      - Model error
    * - tt
-     - 14
-     - 0.80 ps
-     - 50
-     - -1.31 ps
-     - 0.16 ps
+     - 13
+     - -0.12 ps
+     - 51
+     - -0.46 ps
+     - 0.11 ps
    * - ss_cold
-     - 16
-     - -0.11 ps
-     - 48
-     - -0.34 ps
-     - 0.42 ps
+     - 15
+     - -1.16 ps
+     - 49
+     - 0.62 ps
+     - 0.26 ps
    * - ff_hot
      - 11
-     - -1.13 ps
-     - 53
-     - -0.52 ps
-     - 0.17 ps
+     - 0.61 ps
+     - 54
+     - 0.01 ps
+     - 0.11 ps
 
 The model against the transistors at tt is shown below.
 
@@ -567,7 +568,7 @@ Two rows of the project's own and one locked row stand in
 ``signoff/pending``, so the sign-off ends SIGNOFF OPEN for both
 configurations:
 
-- The worst terminal voltage of a bootsw device reaches 2.023 V in
+- The worst terminal voltage of a bootsw device reaches 2.032 V in
   the trim bench at ff_hot, -40 C, where MPRE's gate sees the discharged gate
   while ct is still at the input plus Vctrl, and 1.963 V in the sampler bench
   at ff_hot, where the first clock inverter's output overshoots vdda by 63 mV
@@ -581,19 +582,20 @@ configurations:
 The following budgets of the design plan are not met, and each stands in
 ``signoff/pending``:
 
-- The largest trim step is 3.68 ps at ss_cold, 85 C against the
-  3.6 ps target, and the mean step runs from 2.19 ps (ff_hot, -40 C) to
-  3.36 ps (ss_cold, 85 C), outside a 20% band around tt. The shared
-  reference's current follows neither the supply nor the resistor corner; no
-  corner tracking from a replica is built. The trim rows hold regardless,
-  with a span of -70.0 and +68.2 ps at the worst point against 50 ps plus 3 sigma of
-  the random skew (3 x 2.72 ps, make skew_kick).
-- The RC share of the trim sensitivity at code 0 reaches 0.39 at
+- The mean trim step runs from 2.12 ps (ff_hot, -40 C) to 3.22 ps
+  (ss_cold, 85 C) against 2.62 ps at tt, so ss_cold, 85 C lies 23% above it,
+  outside a 20% band. The shared reference's current follows neither the
+  supply nor the resistor corner. No corner tracking from a replica is built,
+  because the worst-corner span (-67.5 and +65.8 ps at ff_hot, -40 C) already
+  covers 50 ps plus 3 sigma of the random skew (3 x 2.38 ps), and the largest
+  step (3.50 ps at ss_cold, 85 C) meets the 3.6 ps target.
+- The RC share of the trim sensitivity at code 0 reaches 0.40 at
   ss_cold, 85 C against 0.25, the Vctrl error at the sampling instant
-  1.91 mV (first release, not rerun) at ss_cold against 0.3 mV, and the vref ripple at the
+  after the hold-phase recharge 0.97 mV at ff_hot (0.50 mV at tt, fvf bench)
+  against 0.3 mV, and the vref ripple at the
   comparator clock edges 4.6 mV at tt and 6.4 mV at ss_cold against 1.1 mV (full bench).
 - The conversion error beyond quantisation keeps the 64-sample SNDR at tt
-  (57.54 dB) below the 58 dB aim.
+  (56.95 dB) below the 58 dB aim.
 - The even-order part of the sampling-instant shift at code 63 is 15 to
   21 ps at tt (0.1, 0.6 and 1.1 V inputs, single-switch runs), because MTOP
   still conducts where ct exceeds vdda plus its threshold. The SNDR rows

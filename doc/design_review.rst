@@ -262,7 +262,8 @@ in the following table.
        wide with MGU and MK moved to ck, the Vctrl buffer pairs six times
        the area.
      - The own row skew_mismatch (bench skew, 30 seeds, sigma at most
-       3.3 ps, with the other channel sampling before each edge) and the
+       3.3 ps: 2.38 ps in the sign-off run), the record make skew_kick
+       (the same with the other channel sampling before each edge) and the
        record make skew_groups.
    * - 17
      - ff_hot, code 63, flat input: zb reaches 2.22 V, cb and gp dip to
@@ -365,8 +366,10 @@ given in the following table.
      - high
      - A DC reference (dref) with a shielded line, decoupled at each switch,
        and a reference transconductance near 0.5 mS.
-     - The skew bench, in which the other channel samples a flat input
-       50 ns before each measured edge.
+     - The record make skew_kick, the skew bench with the other channel
+       sampling a flat input 50 ns before each measured edge (2.72 ps sigma
+       over 30 seeds with the 10.5 um resistor); it is kept out of CI for
+       its CPU time, and the CI row's bench samples one channel alone.
    * - 26
      - Separate drawn blocks drop the longest top-plate routes: channel 1's
        outputs sit about 90 um further from their CDACs than channel 2's.

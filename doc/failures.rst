@@ -872,11 +872,11 @@ the 9 um resistor.
 -------------------------------------------------
 
 The sign-off run of the redrawn sampler took 86 minutes on CI. Sign-off
-runs one bench at a time, each over its corners and samples, and splits its
-cores evenly over the planted faults, so with four cores the nine trim
-points took three rounds and the model fault ran its three corners one after
-another. Three changes, each checked against the run before it on the same
-seeds: the skew bench calibrates channel 1 with two ramps 100 ps either side
+runs as many simulations at once as it is given cores, and after the benches
+it splits those cores evenly over the planted faults, so with four cores the
+nine trim points took three rounds and the model fault ran its three corners
+one after another. Four changes, each checked against the run before it on
+the same seeds: the skew bench calibrates channel 1 with two ramps 100 ps either side
 of the residual runs' ramp instead of five and a falling one, 6 runs a seed
 in place of 10 (0.1801 and 1.5605 ps on seeds 1 and 2 against 0.1800 and
 1.5587 ps, 54 against 78 CPU-seconds a seed); the model bench takes its five
@@ -885,7 +885,13 @@ and the residual runs beside it (the same codes, residuals and image at tt,
 agreement 0.12 against 0.16 ps, 592 against 742 CPU-seconds); the power
 bench averages over one conversion of each channel, a whole period, instead
 of two (0.860 mW against 0.851 mW, with the 9 um reference in the first and
-the 9.5 um one in the second), which shortens its single run, the longest of
-the sign-off, by a third; and sign-off runs six simulations at once. A gain bench with a 0.5 ns step limit in place
-of 0.25 ns was tried and dropped: one seed's mismatch moved from 0.041% to
-0.022%.
+the 9.5 um one in the second), which shortens its single run by a third;
+and sign-off runs six simulations at once. A gain bench with a 0.5 ns step
+limit in place of 0.25 ns was tried and dropped: one seed's mismatch moved from 0.041% to
+0.022%; device bypass in the trim bench showed no saving in the first four
+minutes of a point, where that run was stopped. The CI run of
+this release in a clean clone then took 64.5 minutes and 297.2 CPU-minutes
+(README section 2.1), still over the 30-minute aim and the 180 CPU-minutes:
+the full bench's corners, the nine trim points and the 30 gain seeds each
+take 50 to 60 CPU-minutes, and the tap mux's 150 static PMOS take about a
+quarter of every run that holds the trim DAC.

@@ -70,46 +70,40 @@ given in the following table.
 
 | Row | Limit | Typical | Worst of the corners | View | Run |
 |---|---|---|---|---|---|
-| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 57.54 dB | 56.82 dB (ff_hot) | extracted | sign-off, bench full |
-| Power, all supplies and vref | at most 2 mW | 0.851 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
+| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 56.95 dB | 56.64 dB (ff_hot) | extracted | sign-off, bench full |
+| Power, all supplies and vref | at most 2 mW | 0.860 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
 | Comparator offset sigma, 30 seeds | at most 4 mV | 2.77 mV | tt only | schematic mismatch | sign-off, bench comp |
-| Channel gain mismatch, 30 seeds | at most 0.15% | 0.041%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
-| Trim span, codes 0 to 63 | -60 and +60 ps | -86.2 to +85.0 ps | -70.0 to +68.2 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
-| Largest trim step | at most 4 ps | 2.79 ps | 3.68 ps (ss_cold, 85 C) | extracted | sign-off, bench trim |
-| Smallest trim step | at least 0 ps | 2.63 ps | 2.17 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
+| Channel gain mismatch, 30 seeds | at most 0.15% | 0.039%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
+| Trim span, codes 0 to 63 | -60 and +60 ps | -83.2 to +81.8 ps | -67.5 to +65.8 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
+| Largest trim step | at most 4 ps | 2.67 ps | 3.50 ps (ss_cold, 85 C) | extracted | sign-off, bench trim |
+| Smallest trim step | at least 0 ps | 2.53 ps | 2.09 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
 | Switch gate-source voltage | at most 1.9 V | 1.416 V | 1.475 V (ff_hot, 85 C) | extracted | sign-off, bench trim |
-| Skew left after the search, +50 ps | within 6 ps | 0.80 ps | -1.13 ps (ff_hot) | search on the model, skew on the extracted trim path | sign-off, bench model |
-| Skew left after the search, -50 ps | within 6 ps | -1.31 ps | -1.31 ps (tt) | as above | sign-off, bench model |
-| Image after trim, 9.7 MHz, -1 dBFS, 0.15% gain mismatch | at most -60 dBc | -62.59 dBc | -62.59 dBc (tt) | model | sign-off, bench model |
-| Model against transistors, shift over 64 codes | at most 3 ps | 0.16 ps | 0.42 ps (ss_cold) | model and extracted | sign-off, bench model |
-| Vctrl buffer phase margin | at least 45 deg | 53.6 deg | 50.6 deg (ff_hot) (b) | extracted sampler as load | sign-off, bench fvf |
+| Skew left after the search, +50 ps | within 6 ps | -0.12 ps | -1.16 ps (ss_cold) | search on the model, skew on the extracted trim path | sign-off, bench model |
+| Skew left after the search, -50 ps | within 6 ps | -0.46 ps | 0.62 ps (ss_cold) | as above | sign-off, bench model |
+| Image after trim, 9.7 MHz, -1 dBFS, 0.15% gain mismatch | at most -60 dBc | -62.61 dBc | -62.61 dBc (tt) | model | sign-off, bench model |
+| Model against transistors, shift over 64 codes | at most 3 ps | 0.11 ps | 0.26 ps (ss_cold) | model and extracted | sign-off, bench model |
+| Vctrl buffer phase margin | at least 45 deg | 53.6 deg | 50.6 deg (ff_hot) | extracted sampler as load | sign-off, bench fvf |
 | Vctrl start-up to 0.5 mV | at most 10 us | 2.14 us | 2.20 us (ss_cold) | extracted sampler as load | sign-off, bench startup |
 | Vctrl monotonic in code (own row) | at least 2 mV a step | 4.29 mV | 4.05 mV (ss_cold) | schematic | sign-off, bench trimdc |
-| Channel skew at code 32, 30 seeds, sigma (own row) | at most 3.3 ps | 2.72 ps (d) | tt only | extracted, schematic mismatch | sign-off, bench skew |
-| Worst bootsw terminal voltage, trim bench (own row) | at most 1.95 V | 1.859 V | 2.023 V (ff_hot, -40 C), pending | extracted | sign-off, bench trim |
-| Worst bootsw terminal voltage, sampler bench (own row) | at most 1.95 V | 1.873 V (a) | 1.963 V (ff_hot), pending | extracted | sign-off, bench sampler |
-| Switch gate-source, sampler alone, Vctrl from the trim DAC (own row) | at most 1.9 V | 1.424 V (a) | 1.491 V (ff_hot) | extracted | sign-off, bench sampler |
+| Channel skew at code 32, 30 seeds, sigma (own row) | at most 3.3 ps | 2.38 ps | tt only | extracted, schematic mismatch | sign-off, bench skew |
+| Worst bootsw terminal voltage, trim bench (own row) | at most 1.95 V | 1.876 V | 2.032 V (ff_hot, -40 C), pending | extracted | sign-off, bench trim |
+| Worst bootsw terminal voltage, sampler bench (own row) | at most 1.95 V | 1.873 V | 1.963 V (ff_hot), pending | extracted | sign-off, bench sampler |
+| Switch gate-source, sampler alone, Vctrl from the trim DAC (own row) | at most 1.9 V | 1.424 V | 1.491 V (ff_hot) | extracted | sign-off, bench sampler |
 | Logic bench around the model, failures | 0 | 0 | no corner | RTL and model, Icarus | sign-off, bench logic |
 | Logic outputs unknown after reset | 0 | 0 | no corner | RTL, Icarus | sign-off, bench logic |
 | Routed logic, setup and hold slack | at least 0 ns | | slow: +0.012 and +0.947 ns; fast: +0.198 and +0.305 ns | routed, 5% derate | sign-off, bench flow |
 | Routed logic, router and DRC violations | 0 | 0 | | routed | sign-off, bench flow |
 | Switch gate-source, sampler alone, Vctrl at both window ends | at most 1.9 V | | 1.491 V (ff_hot), judged with the trim DAC's schematic and held open by a tool row | extracted | `signoff run signoff/sampler.toml`, bench sampler |
 
-
-The sign-off run above had not reached every bench when this text was
-written, so some figures come from single-bench runs, marked in the table:
-(a) `signoff sim` of the same bench at tt and ff_hot on this release's
-sampler with the first reference resistor of 10.5 um (doc/failures.rst
-12.8), whose discharge current was 8% lower; the sampler stress at ff_hot is
-from the 9.5 um release. (b) `signoff sim` of the fvf bench with this
-release's buffer and the first release's sampler as load. (d) `make skew_kick`, the skew bench with the other
-channel sampling before each edge, 30 seeds, 10.5 um resistor. The SNDR,
-power, gain, comparator, trim, model, trim DAC and start-up rows and the typical
-phase margin are from the sign-off run of this release.
+The trim rows are judged at -40 C and 85 C at each corner, and the
+gate-source row at each corner's own temperature; the trim bench runs all
+nine points, so the typical column gives the tt point at 27 C. The own row
+on the bootsw terminal voltage in the trim bench is judged at the six
+temperature points of the trim rows; the tt run at 27 C reads 1.876 V.
 
 The sign-off of this release ends SIGNOFF OPEN for both configurations.
 Every row of the specification is met at every corner, and so are the own
-rows but two: the worst bootsw terminal voltage reaches 2.023 V in the trim
+rows but two: the worst bootsw terminal voltage reaches 2.032 V in the trim
 bench at ff_hot, -40 C and 1.963 V in the sampler bench at ff_hot, against
 1.95 V (datasheet section 6). The sampler's own configuration cannot judge
 sampler_vgs with Vctrl from the trim DAC, because a drawn block's
@@ -119,7 +113,7 @@ and the plan budgets that are not met stand in `signoff/pending`. The
 stretch image row (-66 dBc) is missed, because a gain mismatch of 0.15%
 alone gives -62.5 dBc. The four planted faults are caught: two tap-mux
 select bits exchanged (trimdc row), the two trim buffer inputs exchanged
-(the routine refuses the flat trim curve and keeps code 32, so
+(the model's instant is flat, the routine keeps code 32, and
 residual_plus50 fails), a via missing in the drawn sampler (LVS of
 `signoff/sampler.toml`) and the bit stores opened on the wrong clk phase
 (logic bench). The records too long for CI, the plan budgets still open and
@@ -127,18 +121,42 @@ the figures of each block are in the datasheet.
 
 ### 2.1 Run time
 
-The sign-off run of this release had not ended when this text was written,
-so its total is not given here. In the first, stopped CI run of this release
-(8 cores, `signoff run -j 4`, with other simulations beside it) the trim
-bench took 47.9 minutes over its nine points and the model bench 25.8
-minutes over its three corners, summed over their ngspice runs, against 33.9
-and 12.5 minutes in the first release. The stress runs and the finer time
-grid after the track start lengthen each trim point, and the model bench's
-sampler runs now hold the trim DAC and five Ron runs. The new skew bench
-adds about one CPU-minute a seed over 30 seeds, and the sampler bench runs
-in both configurations. The whole run is therefore expected well above the
-180 CPU-minutes that let CI land on two cores, and above the 30-minute aim
-on eight; this stands open with the plan's CPU budget.
+The CI run of this release in a clean clone (8 cores, empty HOME, `.ci/run`
+under `/usr/bin/time`, `signoff run -j 6`) took 64.5 minutes of wall time
+and 297.2 CPU-minutes (user plus system), against the plan's 180
+CPU-minutes and the 30-minute aim; this stands open in `signoff/pending`.
+The CPU time of each bench, summed over its runs from a sample of every
+process every 2 s (284.8 of the 297.2 minutes; the flow and logic benches
+and the short processes are not in it), is given below.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| trim | 9 points | 59.7 |
+| full | 3 corners | 59.1 |
+| gain | 30 seeds | 51.7 |
+| model | 3 corners | 23.0 |
+| model, trim-buffer fault | 3 corners | 21.6 |
+| skew | 30 seeds | 19.4 |
+| power | tt | 12.4 |
+| fvf | 3 corners | 12.2 |
+| comp | 30 seeds | 6.8 |
+| sampler, both configurations | 3 corners each | 10.1 |
+| startup, trimdc, tap-mux fault | 3 corners each | 2.5 |
+| unit tests, routine cases, model logic | | 5.7 |
+
+Sign-off runs the trim bench at nine points, of which two repeat a corner's
+own temperature (ss_cold at -40 C, ff_hot at 85 C), 11 to 14 CPU-minutes. The
+tap mux's 150 static PMOS take about a quarter of every run that holds the
+trim DAC: a tt trim point took 242 CPU-seconds with the mux replaced by two
+resistors (a timing probe only, not a design) against 331 with it. The wall
+time is the spec check (44.4 minutes), whose longest single runs are the
+full bench's corners (about 20 CPU-minutes each) and the power bench, then
+the planted faults (14.6 minutes), where the model bench's three corners
+take two rounds of two cores. Against the first CI run of this release (86
+minutes) the skew bench calibrates with two ramps instead of six, the model
+bench takes its sampler points from its own sweep, the power bench averages
+one conversion a channel, and sign-off runs six simulations at once
+(doc/failures.rst 12.11).
 
 ## 3 Commands
 
