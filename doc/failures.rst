@@ -792,7 +792,10 @@ reached 2.16 V while ct stayed high after g had fallen. With 10 fF and
 sim). The sampler bench gives 1.963 V at ff_hot, set by the first clock
 inverter's output overshooting vdda on the ck edge. Wider and stronger
 first stages and a weaker MI2P left that between 1.963 and 1.971 V in
-single-switch runs, so both stress rows stand in signoff/pending.
+single-switch runs, so both stress rows stand in signoff/pending. In the
+sign-off runs of the redrawn sampler MPRE's gate-drain at ff_hot and -40 C
+read 2.023 V with the 9.5 um discharge reference and 2.032 V with the 9 um
+one (12.8).
 
 12.5 The Vctrl buffer's load mirror set its offset
 --------------------------------------------------
