@@ -892,9 +892,9 @@ the 9.5 um one in the second), which shortens its single run by a third;
 and sign-off runs six simulations at once. A gain bench with a 0.5 ns step
 limit in place of 0.25 ns was tried and dropped: one seed's mismatch moved from 0.041% to
 0.022%; device bypass in the trim bench showed no saving in the first four
-minutes of a point, where that run was stopped. The CI run of
-this release in a clean clone then took 64.5 minutes and 297.2 CPU-minutes
-(README section 2.1), still over the 30-minute aim and the 180 CPU-minutes:
+minutes of a point, where that run was stopped. Two CI runs of
+this release in clean clones then took 64.5 and 56.3 minutes and 297.2 and
+272.0 CPU-minutes (README section 2.1), still over the 30-minute aim and the 180 CPU-minutes:
 the full bench's corners, the nine trim points and the 30 gain seeds each
 take 50 to 60 CPU-minutes, and the tap mux's 150 static PMOS take about a
 quarter of every run that holds the trim DAC.

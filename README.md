@@ -121,38 +121,39 @@ the figures of each block are in the datasheet.
 
 ### 2.1 Run time
 
-The CI run of this release in a clean clone (8 cores, empty HOME, `.ci/run`
-under `/usr/bin/time`, `signoff run -j 6`) took 64.5 minutes of wall time
-and 297.2 CPU-minutes (user plus system), against the plan's 180
-CPU-minutes and the 30-minute aim; this stands open in `signoff/pending`.
-The CPU time of each bench, summed over its runs from a sample of every
-process every 2 s (284.8 of the 297.2 minutes; the flow and logic benches
-and the short processes are not in it), is given below.
+Two CI runs of this release in clean clones (8 cores, empty HOME, `.ci/run`
+under `/usr/bin/time`, `signoff run -j 6`, the second on a commit that
+changed only text) took 64.5 and 56.3 minutes of wall time and 297.2 and
+272.0 CPU-minutes (user plus system), against the plan's 180 CPU-minutes and
+the 30-minute aim; this stands open in `signoff/pending`. Their figures were
+the same. The CPU time of each bench, summed over its runs from a sample of
+every process every 2 s (284.8 and 259.6 of the minutes; the flow and logic
+benches and the short processes are not in it), is given below.
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| trim | 9 points | 59.7 |
-| full | 3 corners | 59.1 |
-| gain | 30 seeds | 51.7 |
-| model | 3 corners | 23.0 |
-| model, trim-buffer fault | 3 corners | 21.6 |
-| skew | 30 seeds | 19.4 |
-| power | tt | 12.4 |
-| fvf | 3 corners | 12.2 |
-| comp | 30 seeds | 6.8 |
-| sampler, both configurations | 3 corners each | 10.1 |
-| startup, trimdc, tap-mux fault | 3 corners each | 2.5 |
-| unit tests, routine cases, model logic | | 5.7 |
+| Bench | Runs | CPU-minutes, first run | second run |
+|---|---|---|---|
+| trim | 9 points | 59.7 | 55.5 |
+| full | 3 corners | 59.1 | 51.2 |
+| gain | 30 seeds | 51.7 | 54.9 |
+| model | 3 corners | 23.0 | 23.5 |
+| model, trim-buffer fault | 3 corners | 21.6 | 12.6 |
+| skew | 30 seeds | 19.4 | 13.7 |
+| power | tt | 12.4 | 11.3 |
+| fvf | 3 corners | 12.2 | 12.5 |
+| comp | 30 seeds | 6.8 | 8.5 |
+| sampler, both configurations | 3 corners each | 10.1 | 6.6 |
+| startup, trimdc, tap-mux fault | 3 corners each | 2.5 | 2.4 |
+| unit tests, routine cases, model logic | | 5.7 | 6.4 |
 
 Sign-off runs the trim bench at nine points, of which two repeat a corner's
 own temperature (ss_cold at -40 C, ff_hot at 85 C), 11 to 14 CPU-minutes. The
 tap mux's 150 static PMOS take about a quarter of every run that holds the
 trim DAC: a tt trim point took 242 CPU-seconds with the mux replaced by two
 resistors (a timing probe only, not a design) against 331 with it. The wall
-time is the spec check (44.4 minutes), whose longest single runs are the
+time is the spec check (44.4 and 41.8 minutes), whose longest single runs are the
 full bench's corners (about 20 CPU-minutes each) and the power bench, then
-the planted faults (14.6 minutes), where the model bench's three corners
-take two rounds of two cores. Against the first CI run of this release (86
+the planted faults (14.6 and 8.9 minutes), where the model bench's three
+corners take two rounds of two cores. Against the first CI run of this release (86
 minutes) the skew bench calibrates with two ramps instead of six, the model
 bench takes its sampler points from its own sweep, the power bench averages
 one conversion a channel, and sign-off runs six simulations at once
