@@ -14,12 +14,12 @@ CELL_V   := $(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Sign-off runs at most six simulations at once, and after the benches it
-# splits them evenly over the three planted faults, so six gives the nine
-# trim points two rounds and the model fault's three corners two. With eight at once on an eight-core
-# machine each run took up to a third more CPU time (a trim point 3.5
-# CPU-minutes alone, 4.7 in such a run), and CI has 180 CPU-minutes.
-JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+# Sign-off runs at most four simulations at once, and after the benches it
+# splits them evenly over the three planted faults. On this eight-core
+# machine a run takes about a third more CPU time with six to eight at once
+# than alone (a gain seed 74 CPU-seconds against 55), and CI has 180
+# CPU-minutes.
+JOBS     := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)

@@ -4,6 +4,7 @@ Comparator trip point behind the sampler, top plates floating
 * ============================================================================
 
 .include $ROOT/spice/trimdac.spice
+.include $ROOT/bench/trimcode.spice
 
 * ----------------------------------------------------------------------------
 * Simulator options
@@ -27,8 +28,10 @@ xcref    vref     vssa     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 * ----------------------------------------------------------------------------
 
 vtrim    trim     0        0
-xtrim    trim trim trim trim trim trim vctrl1 vctrl2 vdda vssa trimdac
-
+xcode    trim trim trim trim trim trim cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vdda trimcode
+xtrim    cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vctrl1 vctrl2 vdda vssa trimdac
 * ----------------------------------------------------------------------------
 * Input and clocks, as in the converter benches
 * ----------------------------------------------------------------------------

@@ -64,6 +64,17 @@ xdut vinp vinn clk ck1 ck2 rst_n
 .nodeset v(xdut.xch1.outp)={vdd} v(xdut.xch1.outn)=0
 .nodeset v(xdut.xch2.outp)={vdd} v(xdut.xch2.outn)=0
 
+* Some samples' operating points came out of gmin stepping with the string
+* near vdda and the Vctrl buffers off their loop, not a solution, and Vctrl
+* was still 0.3 V off 300 ns later. Three taps are steered to their share of
+* the supply, and Vctrl and the buffers' loop nodes near their tt values.
+.nodeset v(xdut.xtrim.t0)={286/420*vdd} v(xdut.xtrim.t32)={318/420*vdd} v(xdut.xtrim.t63)={349/420*vdd}
+.nodeset v(xdut.vctrl1)={318/420*vdd} v(xdut.vctrl2)={318/420*vdd}
+.nodeset v(xdut.xtrim.xbuf1.am)={0.57*vdd} v(xdut.xtrim.xbuf1.o1)={0.57*vdd}
++ v(xdut.xtrim.xbuf1.x)={0.41*vdd} v(xdut.xtrim.xbuf1.tail)={0.3*vdd}
+.nodeset v(xdut.xtrim.xbuf2.am)={0.57*vdd} v(xdut.xtrim.xbuf2.o1)={0.57*vdd}
++ v(xdut.xtrim.xbuf2.x)={0.41*vdd} v(xdut.xtrim.xbuf2.tail)={0.3*vdd}
+
 * ----------------------------------------------------------------------------
 * Output pin loads, 20 fF each
 * ----------------------------------------------------------------------------

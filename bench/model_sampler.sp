@@ -9,6 +9,7 @@ Almtic model bench: channel 2 switch Ron against Vctrl
 
 .include $ROOT/spice/sampler.spice
 .include $ROOT/spice/trimdac.spice
+.include $ROOT/bench/trimcode.spice
 .include $ROOT/bench/trimpath.spice
 
 * trim codes of this run, written by the model bench
@@ -33,8 +34,10 @@ vtrim4   trim4    0        0
 vtrim5   trim5    0        0
 
 * channel 1 at tap 32, channel 2 at the code of each point
-xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
-
+xcode    trim0 trim1 trim2 trim3 trim4 trim5 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vdda trimcode
+xtrim    cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vctrl1 vctrl2 vdda vssa trimdac
 .control
 op
 let am1 = v(xtrim.xbuf1.am)

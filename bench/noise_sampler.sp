@@ -5,6 +5,7 @@
 
 .include $ROOT/spice/sampler.spice
 .include $ROOT/spice/trimdac.spice
+.include $ROOT/bench/trimcode.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, trim code 32
@@ -23,8 +24,10 @@ vtrim2   trim2    0        0
 vtrim3   trim3    0        0
 vtrim4   trim4    0        0
 vtrim5   trim5    0        {vdd}
-xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
-
+xcode    trim0 trim1 trim2 trim3 trim4 trim5 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vdda trimcode
+xtrim    cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vctrl1 vctrl2 vdda vssa trimdac
 * ----------------------------------------------------------------------------
 * Channel 2 tracking a 0.6 V input
 * ----------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include $ROOT/spice/trimdac.spice
+.include $ROOT/bench/trimcode.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, trim code and trim DAC
@@ -21,8 +22,10 @@ vtrim4   trim4    0        0
 vtrim5   trim5    0        0
 
 * channel 1 at tap 32, channel 2 at the code that the control block sets
-xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
-
+xcode    trim0 trim1 trim2 trim3 trim4 trim5 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vdda trimcode
+xtrim    cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vctrl1 vctrl2 vdda vssa trimdac
 * ----------------------------------------------------------------------------
 * Full-scale differential input and sampling clocks
 * ----------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include $ROOT/spice/trimdac.spice
+.include $ROOT/bench/trimcode.spice
 
 * A tighter tolerance than the sign-off default puts each Vctrl within a few
 * uV of its solution, well under the 4 mV string step.
@@ -32,8 +33,10 @@ vtrim5   trim5    0        0
 * two switches and their boost capacitors, which draw no DC current. With the
 * four switches connected, Vctrl moved by under 1 nV and the run took 60%
 * longer, so they are left out.
-xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
-
+xcode    trim0 trim1 trim2 trim3 trim4 trim5 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vdda trimcode
+xtrim    cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vctrl1 vctrl2 vdda vssa trimdac
 * ----------------------------------------------------------------------------
 * Operating points
 * ----------------------------------------------------------------------------

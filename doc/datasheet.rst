@@ -41,7 +41,7 @@ The block diagram is shown below.
                         |                          |
                         +----[trim register, stream]----> dout, dvalid, dch
   vdda -- [rstring, 64 taps] -- tap 32 ---------------> [fvf] --> vctrl1
-                         \---- [tapmux] <-- trim[5:0] -> [fvf] --> vctrl2
+                         \---- [tapmux] <-- row, column -> [fvf] --> vctrl2
 
 The four bootstrapped switches are drawn as one cell in the mirrored order
 ch1p, ch2p, ch2n, ch1n, with matched input and clock wiring. Each switch
@@ -105,7 +105,9 @@ bit in the SPICE view (code1_9 to code1_0, most significant first).
        dch low for channel 1 and high for channel 2
 
 The trim register resets to 32, where channel 2 samples with channel 1 to
-within a fraction of a picosecond. The input full scale is set by vref and
+within a fraction of a picosecond. It holds the code as one-hot row and
+column lines (code = 8 x row + column), and the tap mux joins the tap to
+Vctrl2's buffer through one column and one row switch. The input full scale is set by vref and
 the top-plate parasitic capacitance, about 1.08 V differential peak (the
 channel gain of the gain bench, 475 LSB/V at tt).
 

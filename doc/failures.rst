@@ -792,7 +792,16 @@ reached 2.16 V while ct stayed high after g had fallen. With 10 fF and
 sim). The sampler bench gives 1.963 V at ff_hot, set by the first clock
 inverter's output overshooting vdda on the ck edge. Wider and stronger
 first stages and a weaker MI2P left that between 1.963 and 1.971 V in
-single-switch runs, so both stress rows stand in signoff/pending. In the
+single-switch runs, so both stress rows stand in signoff/pending. A fourth
+try doubled MI2N (4 um) to load ckb1 more: 1.957 V at ff_hot (sampler bench,
+signoff sim, extracted), and then withdrawn. The overshoot is the ck edge
+coupling through the gate-drain overlap of MI1 into ckb1 while MI1P still
+holds it at vdda: about C_gd x dV/dt x R_on of MI1P, 1 fF x 19 V/ns x 3 kOhm
+= 57 mV, which does not depend on MI1's width (C_gd grows as R_on falls) and
+barely on ckb1's load while the edge is faster than R_on times that load.
+MGU does the same to gp (MK drain-source 1.9498 V at ff_hot). Bringing both
+under 50 mV needs some 50 fF on each node, or a slower ck edge at the
+switch, and so a new clock delay in both channels; that is not done yet. In the
 sign-off runs of the redrawn sampler MPRE's gate-drain at ff_hot and -40 C
 read 2.023 V with the 9.5 um discharge reference and 2.032 V with the 9 um
 one (12.8).
@@ -898,3 +907,53 @@ this release in clean clones then took 64.5 and 56.3 minutes and 297.2 and
 the full bench's corners, the nine trim points and the 30 gain seeds each
 take 50 to 60 CPU-minutes, and the tap mux's 150 static PMOS take about a
 quarter of every run that holds the trim DAC.
+
+12.12 The trim DAC in every bench's time
+----------------------------------------
+
+The trim DAC sits in every bench but the comparator's, and it was a third of
+their time. A gain seed at tt took 74 CPU-seconds; with the tap mux replaced
+by two resistors it took 55, and with the 420-unit string replaced by 65
+plain resistors as well, 46 (timing probes only, not designs). The six-level
+PMOS tree of 150 devices became a one-hot mux of 74: 64 column switches onto
+8 row buses and 8 row switches onto Vctrl2's buffer, two switches in series
+from any tap instead of six, and the trim register holds the code as one-hot
+row and column lines, so a load changes each line once. Benches that drive
+the trim DAC alone decode their six-bit code with behavioural sources
+(bench/trimcode.spice). The trim DAC alone gives the same Vctrl within 0.1
+mV (trimdc bench at the three corners, signoff sim), and the trim figures
+at tt are unchanged, since the mux carries no DC current. The routed logic
+gained 10 flops: setup slack at the slow corner 0.0138 ns, hold 0.715 ns,
+fast corner 0.202 and 0.317 ns, no violations (make routed).
+
+The string's top and bottom were also drawn as long segments of the unit's
+width, 4 and 16, each as many units as it replaced at 27 C (the tap step
+then moved by -1.4% at -40 C and +1.2% at 85 C, and the window centre by a
+third of a code). With them a gain seed took 62 CPU-seconds with the tree
+and 53 with the one-hot mux. They were withdrawn: with the long segments,
+the converter's operating point failed in some mismatch samples (12.13),
+and each of the five failing samples that were rerun with the unit string
+reached its operating point by dynamic gmin stepping. The cause in the
+segments was not found.
+
+The same probes showed how much the machine's load costs: the tree's gain
+seed took 74 CPU-seconds with five to eight simulations running, and 55
+alone; with the one-hot mux it takes 42 alone. Sign-off now runs four
+simulations at once instead of six.
+
+12.13 The converter's operating point with the one-hot mux
+----------------------------------------------------------
+
+With the one-hot mux and the segmented string, 3 of 30 gain seeds at tt left
+dynamic gmin stepping failed and true gmin stepping with the string near
+vdda and the Vctrl buffers off their loop, which is not a solution; in seed
+2 Vctrl1 was still 0.3 V off 300 ns later. Two of the three read 0.111% and
+0.130% of gain mismatch, against at most 0.055% for the seeds whose
+operating point converged. Nodesets on three taps, on Vctrl and on the
+buffers' loop nodes (bench/converter.spice), as the trim benches already
+steer their buffers, fixed those seeds but not others: 4 of the next 30
+failed (0.148% and 0.140%), and with nodesets on every segment node as well,
+2 (one at 0.235%, over the 0.15% row). The unit string with the one-hot mux
+and the tap, Vctrl and buffer nodesets is the release's form: its 30 gain
+seeds at tt all reached their operating point by dynamic gmin stepping, with
+0.051% of gain mismatch at most (signoff sim, extracted sampler).

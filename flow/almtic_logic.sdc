@@ -63,7 +63,7 @@ create_clock -name sample -period 50.0 -waveform [list $sample_rise [expr {$samp
 
 set placed  [get_ports {ck1 ck2 rst_n}]
 set inputs  [get_ports {trim_in[*] trim_load}]
-set outputs [get_ports {code1[*] code2[*] valid1 valid2 dout[*] dvalid dch trim[*]}]
+set outputs [get_ports {code1[*] code2[*] valid1 valid2 dout[*] dvalid dch trim_col_n[*] trim_row_n[*]}]
 
 # bench sources: 50 Ohm with 100 ps edges
 set_input_transition 0.06 [get_ports clk]

@@ -6,13 +6,13 @@
 
 // ngspice lists a vector's nodes from the most significant bit down, port by
 // port. Changes on an output port wider than 32 bits never reach ngspice, so
-// each channel has its own, and the trim register and the stream share a
+// each channel has its own, and the trim lines and the stream share a
 // third.
 module almtic_cosim (
     input  wire [14:0] inputs,
     output wire [29:0] channel1,
     output wire [29:0] channel2,
-    output wire [17:0] shared
+    output wire [27:0] shared
 );
 
     almtic_logic logic_top (
@@ -36,7 +36,8 @@ module almtic_cosim (
         .dac2_n       (channel2[19:11]),
         .code2        (channel2[10:1]),
         .valid2       (channel2[0]),
-        .trim         (shared[17:12]),
+        .trim_col_n   (shared[27:20]),
+        .trim_row_n   (shared[19:12]),
         .dout         (shared[11:2]),
         .dvalid       (shared[1]),
         .dch          (shared[0])

@@ -25,13 +25,16 @@ module almtic_logic (
     output logic [9:0] code2,
     output logic       valid1,
     output logic       valid2,
-    output logic [5:0] trim,
+    output logic [7:0] trim_col_n,
+    output logic [7:0] trim_row_n,
     output logic [9:0] dout,
     output logic       dvalid,
     output logic       dch
 );
 
-    localparam logic [5:0] TRIM_MID = 6'd32;
+    // Code 32: row 4, column 0
+    localparam logic [7:0] COL_MID_N = ~8'b0000_0001;
+    localparam logic [7:0] ROW_MID_N = ~8'b0001_0000;
 
     // ------------------------------------------------------------------------
     // Channels
@@ -67,11 +70,17 @@ module almtic_logic (
     // Trim register
     // ------------------------------------------------------------------------
 
+    // The tap mux takes the code as a row and a column, each one-hot and low
+    // when selected: code = 8 x row + column. The register holds the decoded
+    // lines, so a load changes each of them once, with no decoder glitch.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            trim <= TRIM_MID;
-        else if (trim_load)
-            trim <= trim_in;
+        if (!rst_n) begin
+            trim_col_n <= COL_MID_N;
+            trim_row_n <= ROW_MID_N;
+        end else if (trim_load) begin
+            trim_col_n <= ~(8'b1 << trim_in[2:0]);
+            trim_row_n <= ~(8'b1 << trim_in[5:3]);
+        end
     end
 
     // ------------------------------------------------------------------------

@@ -21,7 +21,8 @@
 * ----------------------------------------------------------------------------
 
 xsampler vinp vinn ck1 ck2 vctrl1 vctrl2 top1p top1n top2p top2n vdda vssa sampler
-xtrim    trim0 trim1 trim2 trim3 trim4 trim5 vctrl1 vctrl2 vdda vssa trimdac
+xtrim    cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++        rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vctrl1 vctrl2 vdda vssa trimdac
 
 * ----------------------------------------------------------------------------
 * Channels
@@ -50,7 +51,9 @@ xlogic clk rst_n ck1 ck2
 + dac2_n_8 dac2_n_7 dac2_n_6 dac2_n_5 dac2_n_4 dac2_n_3 dac2_n_2 dac2_n_1 dac2_n_0
 + code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
 + code2_9 code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
-+ valid1 valid2 trim5 trim4 trim3 trim2 trim1 trim0
++ valid1 valid2
++ cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
++ rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0
 + dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid dch
 + vccd vssd almtic_logic
 

@@ -14,7 +14,8 @@
 + code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
 + code2_9 code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
 + valid1 valid2
-+ trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
++ trim_col_n_7 trim_col_n_6 trim_col_n_5 trim_col_n_4 trim_col_n_3 trim_col_n_2 trim_col_n_1 trim_col_n_0
++ trim_row_n_7 trim_row_n_6 trim_row_n_5 trim_row_n_4 trim_row_n_3 trim_row_n_2 trim_row_n_1 trim_row_n_0
 + dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid dch
 + vccd vssd
 
@@ -44,7 +45,9 @@ alogic [d_clk d_rst_n d_ck1 d_ck2 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_
 +  d_comp_clk2 d_dac2_p_8 d_dac2_p_7 d_dac2_p_6 d_dac2_p_5 d_dac2_p_4 d_dac2_p_3 d_dac2_p_2 d_dac2_p_1 d_dac2_p_0
 +  d_dac2_n_8 d_dac2_n_7 d_dac2_n_6 d_dac2_n_5 d_dac2_n_4 d_dac2_n_3 d_dac2_n_2 d_dac2_n_1 d_dac2_n_0 d_code2_9
 +  d_code2_8 d_code2_7 d_code2_6 d_code2_5 d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_valid2
-+  d_trim_5 d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0 d_dout_9 d_dout_8 d_dout_7 d_dout_6
++  d_trim_col_n_7 d_trim_col_n_6 d_trim_col_n_5 d_trim_col_n_4 d_trim_col_n_3 d_trim_col_n_2 d_trim_col_n_1 d_trim_col_n_0
++  d_trim_row_n_7 d_trim_row_n_6 d_trim_row_n_5 d_trim_row_n_4 d_trim_row_n_3 d_trim_row_n_2 d_trim_row_n_1 d_trim_row_n_0
++  d_dout_9 d_dout_8 d_dout_7 d_dout_6
 +  d_dout_5 d_dout_4 d_dout_3 d_dout_2 d_dout_1 d_dout_0 d_dvalid d_dch] logic_rtl
 
 * ----------------------------------------------------------------------------
@@ -57,7 +60,9 @@ adrive [d_comp_clk1 d_dac1_p_8 d_dac1_p_7 d_dac1_p_6 d_dac1_p_5 d_dac1_p_4 d_dac
 +  d_comp_clk2 d_dac2_p_8 d_dac2_p_7 d_dac2_p_6 d_dac2_p_5 d_dac2_p_4 d_dac2_p_3 d_dac2_p_2 d_dac2_p_1 d_dac2_p_0
 +  d_dac2_n_8 d_dac2_n_7 d_dac2_n_6 d_dac2_n_5 d_dac2_n_4 d_dac2_n_3 d_dac2_n_2 d_dac2_n_1 d_dac2_n_0 d_code2_9
 +  d_code2_8 d_code2_7 d_code2_6 d_code2_5 d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_valid2
-+  d_trim_5 d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0 d_dout_9 d_dout_8 d_dout_7 d_dout_6
++  d_trim_col_n_7 d_trim_col_n_6 d_trim_col_n_5 d_trim_col_n_4 d_trim_col_n_3 d_trim_col_n_2 d_trim_col_n_1 d_trim_col_n_0
++  d_trim_row_n_7 d_trim_row_n_6 d_trim_row_n_5 d_trim_row_n_4 d_trim_row_n_3 d_trim_row_n_2 d_trim_row_n_1 d_trim_row_n_0
++  d_dout_9 d_dout_8 d_dout_7 d_dout_6
 +  d_dout_5 d_dout_4 d_dout_3 d_dout_2 d_dout_1 d_dout_0 d_dvalid d_dch]
 + [comp_clk1 dac1_p_8 dac1_p_7 dac1_p_6 dac1_p_5 dac1_p_4 dac1_p_3 dac1_p_2 dac1_p_1 dac1_p_0
 +  dac1_n_8 dac1_n_7 dac1_n_6 dac1_n_5 dac1_n_4 dac1_n_3 dac1_n_2 dac1_n_1 dac1_n_0 code1_9
@@ -65,7 +70,9 @@ adrive [d_comp_clk1 d_dac1_p_8 d_dac1_p_7 d_dac1_p_6 d_dac1_p_5 d_dac1_p_4 d_dac
 +  comp_clk2 dac2_p_8 dac2_p_7 dac2_p_6 dac2_p_5 dac2_p_4 dac2_p_3 dac2_p_2 dac2_p_1 dac2_p_0
 +  dac2_n_8 dac2_n_7 dac2_n_6 dac2_n_5 dac2_n_4 dac2_n_3 dac2_n_2 dac2_n_1 dac2_n_0 code2_9
 +  code2_8 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 valid2
-+  trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 dout_9 dout_8 dout_7 dout_6
++  trim_col_n_7 trim_col_n_6 trim_col_n_5 trim_col_n_4 trim_col_n_3 trim_col_n_2 trim_col_n_1 trim_col_n_0
++  trim_row_n_7 trim_row_n_6 trim_row_n_5 trim_row_n_4 trim_row_n_3 trim_row_n_2 trim_row_n_1 trim_row_n_0
++  dout_9 dout_8 dout_7 dout_6
 +  dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid dch] logic_output
 
 * ----------------------------------------------------------------------------

@@ -62,10 +62,13 @@ def test_tied_comparators_give_full_and_zero_codes(view, tmp_path):
         assert time - result_time == pytest.approx(PERIOD, abs=0.2e-9)
         assert width == pytest.approx(PERIOD, abs=0.2e-9)
 
-    # reset code until the one loading edge at 150.15 ns
-    assert word_at(changes, "trim", 6, 149e-9) == 32
-    assert word_at(changes, "trim", 6, 153e-9) == 31
-    assert word_at(changes, "trim", 6, 299e-9) == 31
+    # reset code until the one loading edge at 150.15 ns, as one-hot lines low
+    # when selected: code 32 is row 4, column 0, and code 31 row 3, column 7
+    assert word_at(changes, "trim_row_n", 8, 149e-9) == 0xFF ^ (1 << 4)
+    assert word_at(changes, "trim_col_n", 8, 149e-9) == 0xFF ^ (1 << 0)
+    for time in (153e-9, 299e-9):
+        assert word_at(changes, "trim_row_n", 8, time) == 0xFF ^ (1 << 3)
+        assert word_at(changes, "trim_col_n", 8, time) == 0xFF ^ (1 << 7)
 
 
 def bit_history(changes, name):

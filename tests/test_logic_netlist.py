@@ -268,7 +268,8 @@ def test_every_view_of_the_logic_has_the_same_ports():
     cosim = subckt_ports(os.path.join(ROOT, "spice", "almtic_logic_cosim.spice"), "almtic_logic")
     assert cosim[:11] == ["clk", "rst_n", "ck1", "ck2"] + [f"trim_in_{bit}" for bit in range(5, -1, -1)] + \
         ["trim_load"]
-    assert cosim[-20:] == [f"trim_{bit}" for bit in range(5, -1, -1)] + [f"dout_{bit}" for bit in range(9, -1, -1)] + \
+    assert cosim[-30:] == [f"trim_col_n_{line}" for line in range(7, -1, -1)] + \
+        [f"trim_row_n_{line}" for line in range(7, -1, -1)] + [f"dout_{bit}" for bit in range(9, -1, -1)] + \
         ["dvalid", "dch", "vccd", "vssd"]
     for path, name in (("build/xspice/almtic_logic.spice", "almtic_logic"),
                        ("build/xspice/tt/almtic_logic_gates.spice", "almtic_logic_gates"),
@@ -283,12 +284,13 @@ def test_macro_connects_every_logic_port():
     assert len(instances) == 1 and instances[0][-1] == "almtic_logic"
     nodes = dict(zip(cosim, instances[0][:-1]))
     assert len(instances[0]) - 1 == len(cosim)
-    assert [nodes[f"trim_{bit}"] for bit in range(6)] == [f"trim{bit}" for bit in range(6)]
+    assert [nodes[f"trim_col_n_{line}"] for line in range(8)] == [f"cb{line}" for line in range(8)]
+    assert [nodes[f"trim_row_n_{line}"] for line in range(8)] == [f"rb{line}" for line in range(8)]
     assert [nodes[f"trim_in_{bit}"] for bit in range(6)] == [f"trim_in_{bit}" for bit in range(6)]
     assert [nodes[f"dout_{bit}"] for bit in range(10)] == [f"dout_{bit}" for bit in range(10)]
     assert (nodes["dvalid"], nodes["dch"], nodes["trim_load"]) == ("dvalid", "dch", "trim_load")
 
-    # the trim DAC takes the register, least significant bit first
-    dac = [line.split()[1:7] for line in joined_lines(os.path.join(ROOT, "spice", "almtic.spice"))
+    # the trim DAC takes the column lines and then the row lines, line 0 first
+    dac = [line.split()[1:17] for line in joined_lines(os.path.join(ROOT, "spice", "almtic.spice"))
            if line.startswith("xtrim ")]
-    assert dac == [[f"trim{bit}" for bit in range(6)]]
+    assert dac == [[f"cb{line}" for line in range(8)] + [f"rb{line}" for line in range(8)]]

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================================} -640 -2840 0 0 0.3 0.3 {}
-T {tapmux.sch   6-bit PMOS tree tap selector} -640 -2800 0 0 0.5 0.5 {}
+T {tapmux.sch   64-tap PMOS selector, one-hot row and column} -640 -2800 0 0 0.5 0.5 {}
 T {============================================================================} -640 -2750 0 0 0.3 0.3 {}
 T {ports} -640 -2660 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -2600 0 0 {name=p1 lab=t0}
@@ -72,162 +72,62 @@ C {devices/ipin.sym} -600 -800 0 0 {name=p61 lab=t60}
 C {devices/ipin.sym} -600 -770 0 0 {name=p62 lab=t61}
 C {devices/ipin.sym} -600 -740 0 0 {name=p63 lab=t62}
 C {devices/ipin.sym} -600 -710 0 0 {name=p64 lab=t63}
-C {devices/ipin.sym} -600 -680 0 0 {name=p65 lab=s0}
-C {devices/ipin.sym} -600 -650 0 0 {name=p66 lab=s1}
-C {devices/ipin.sym} -600 -620 0 0 {name=p67 lab=s2}
-C {devices/ipin.sym} -600 -590 0 0 {name=p68 lab=s3}
-C {devices/ipin.sym} -600 -560 0 0 {name=p69 lab=s4}
-C {devices/ipin.sym} -600 -530 0 0 {name=p70 lab=s5}
-C {devices/opin.sym} -600 -500 0 0 {name=p71 lab=out}
-C {devices/opin.sym} -600 -470 0 0 {name=p72 lab=outref}
-C {devices/iopin.sym} -600 -440 0 0 {name=p73 lab=vdda}
-C {devices/iopin.sym} -600 -410 0 0 {name=p74 lab=vssa}
-T {Each level is one vector of gates. Level k passes the even-numbered node
-below it when sk is low and the odd-numbered one when sk is high.} 0 -2660 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -600 -680 0 0 {name=p65 lab=cb0}
+C {devices/ipin.sym} -600 -650 0 0 {name=p66 lab=cb1}
+C {devices/ipin.sym} -600 -620 0 0 {name=p67 lab=cb2}
+C {devices/ipin.sym} -600 -590 0 0 {name=p68 lab=cb3}
+C {devices/ipin.sym} -600 -560 0 0 {name=p69 lab=cb4}
+C {devices/ipin.sym} -600 -530 0 0 {name=p70 lab=cb5}
+C {devices/ipin.sym} -600 -500 0 0 {name=p71 lab=cb6}
+C {devices/ipin.sym} -600 -470 0 0 {name=p72 lab=cb7}
+C {devices/ipin.sym} -600 -440 0 0 {name=p73 lab=rb0}
+C {devices/ipin.sym} -600 -410 0 0 {name=p74 lab=rb1}
+C {devices/ipin.sym} -600 -380 0 0 {name=p75 lab=rb2}
+C {devices/ipin.sym} -600 -350 0 0 {name=p76 lab=rb3}
+C {devices/ipin.sym} -600 -320 0 0 {name=p77 lab=rb4}
+C {devices/ipin.sym} -600 -290 0 0 {name=p78 lab=rb5}
+C {devices/ipin.sym} -600 -260 0 0 {name=p79 lab=rb6}
+C {devices/ipin.sym} -600 -230 0 0 {name=p80 lab=rb7}
+C {devices/opin.sym} -600 -200 0 0 {name=p81 lab=out}
+C {devices/opin.sym} -600 -170 0 0 {name=p82 lab=outref}
+C {devices/iopin.sym} -600 -140 0 0 {name=p83 lab=vdda}
+C {devices/iopin.sym} -600 -110 0 0 {name=p84 lab=vssa}
+T {Code = 8 x row + column. Column line cb[c] low joins tap 8r + c to row bus r[r] in
+every row at once; row line rb[r] low joins that bus to out. Two switches in series
+from any tap, and no decoder here: the SAR logic registers the one-hot lines.} 0 -2660 0 0 0.3 0.3 {}
 T {Every switch is a minimum PMOS with its gate at a rail. The taps sit at 0.68 to
-0.83 of vdda, where a PMOS conducts on its own, so the tree needs no NMOS and has
-half the devices of a transmission-gate tree. No DC current flows through it,
-so its resistance only sets settling.} 0 -2580 0 0 0.2 0.2 {}
-T {level 1, s0: 64 taps to a[31:0]} 0 -2420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -2160 0 0 {name=MP1Z[31:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+0.83 of vdda, where a PMOS conducts on its own, so the mux needs no NMOS. No DC
+current flows through it, so its resistance only sets settling.} 0 -2540 0 0 0.2 0.2 {}
+T {columns: 64 taps to the row buses r[7:0]} 0 -2420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -2160 0 0 {name=MC[63:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 40 -2130 0 1 {name=l1zpd lab=t62,t60,t58,t56,t54,t52,t50,t48,t46,t44,t42,t40,t38,t36,t34,t32,t30,t28,t26,t24,t22,t20,t18,t16,t14,t12,t10,t8,t6,t4,t2,t0}
-C {devices/lab_pin.sym} 0 -2160 0 0 {name=l1zpg lab=s0}
-C {devices/lab_pin.sym} 40 -2190 0 1 {name=l1zps lab=a[31:0]}
-C {devices/lab_pin.sym} 40 -2160 0 1 {name=l1zpb lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -1880 0 0 {name=MP1O[31:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 40 -2130 0 1 {name=lcd lab=t63,t62,t61,t60,t59,t58,t57,t56,t55,t54,t53,t52,t51,t50,t49,t48,t47,t46,t45,t44,t43,t42,t41,t40,t39,t38,t37,t36,t35,t34,t33,t32,t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
+C {devices/lab_pin.sym} 0 -2160 0 0 {name=lcg lab=cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0,cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0,cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0,cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0,cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0,cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0,cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0,cb7,cb6,cb5,cb4,cb3,cb2,cb1,cb0}
+C {devices/lab_pin.sym} 40 -2190 0 1 {name=lcs lab=r[7],r[7],r[7],r[7],r[7],r[7],r[7],r[7],r[6],r[6],r[6],r[6],r[6],r[6],r[6],r[6],r[5],r[5],r[5],r[5],r[5],r[5],r[5],r[5],r[4],r[4],r[4],r[4],r[4],r[4],r[4],r[4],r[3],r[3],r[3],r[3],r[3],r[3],r[3],r[3],r[2],r[2],r[2],r[2],r[2],r[2],r[2],r[2],r[1],r[1],r[1],r[1],r[1],r[1],r[1],r[1],r[0],r[0],r[0],r[0],r[0],r[0],r[0],r[0]}
+C {devices/lab_pin.sym} 40 -2160 0 1 {name=lcb lab=vdda}
+T {rows: buses to out} 700 -2420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -2160 0 0 {name=MR[7:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 40 -1850 0 1 {name=l1opd lab=t63,t61,t59,t57,t55,t53,t51,t49,t47,t45,t43,t41,t39,t37,t35,t33,t31,t29,t27,t25,t23,t21,t19,t17,t15,t13,t11,t9,t7,t5,t3,t1}
-C {devices/lab_pin.sym} 0 -1880 0 0 {name=l1opg lab=s0b}
-C {devices/lab_pin.sym} 40 -1910 0 1 {name=l1ops lab=a[31:0]}
-C {devices/lab_pin.sym} 40 -1880 0 1 {name=l1opb lab=vdda}
-T {level 2, s1: a to b[15:0]} 700 -2420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -2160 0 0 {name=MP2Z[15:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 740 -2130 0 1 {name=lrd lab=r[7:0]}
+C {devices/lab_pin.sym} 700 -2160 0 0 {name=lrg lab=rb7,rb6,rb5,rb4,rb3,rb2,rb1,rb0}
+C {devices/lab_pin.sym} 740 -2190 0 1 {name=lrs lab=out}
+C {devices/lab_pin.sym} 740 -2160 0 1 {name=lrb lab=vdda}
+T {channel 1 path: two gates held on from t32} 0 -1660 0 0 0.3 0.3 {}
+T {Same size and count as a selected path, so outref has the source resistance
+that out has at any code. The off switches on out and the row buses leak
+picoamps with their gates 0.3 V above the taps, so the copy leaves them out.} 0 -1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -1360 0 0 {name=MPR[1:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 740 -2130 0 1 {name=l2zpd lab=a[30:0:2]}
-C {devices/lab_pin.sym} 700 -2160 0 0 {name=l2zpg lab=s1}
-C {devices/lab_pin.sym} 740 -2190 0 1 {name=l2zps lab=b[15:0]}
-C {devices/lab_pin.sym} 740 -2160 0 1 {name=l2zpb lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -1880 0 0 {name=MP2O[15:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 740 -1850 0 1 {name=l2opd lab=a[31:1:2]}
-C {devices/lab_pin.sym} 700 -1880 0 0 {name=l2opg lab=s1b}
-C {devices/lab_pin.sym} 740 -1910 0 1 {name=l2ops lab=b[15:0]}
-C {devices/lab_pin.sym} 740 -1880 0 1 {name=l2opb lab=vdda}
-T {level 3, s2: b to c[7:0]} 1100 -2420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -2160 0 0 {name=MP3Z[7:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1140 -2130 0 1 {name=l3zpd lab=b[14:0:2]}
-C {devices/lab_pin.sym} 1100 -2160 0 0 {name=l3zpg lab=s2}
-C {devices/lab_pin.sym} 1140 -2190 0 1 {name=l3zps lab=c[7:0]}
-C {devices/lab_pin.sym} 1140 -2160 0 1 {name=l3zpb lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -1880 0 0 {name=MP3O[7:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1140 -1850 0 1 {name=l3opd lab=b[15:1:2]}
-C {devices/lab_pin.sym} 1100 -1880 0 0 {name=l3opg lab=s2b}
-C {devices/lab_pin.sym} 1140 -1910 0 1 {name=l3ops lab=c[7:0]}
-C {devices/lab_pin.sym} 1140 -1880 0 1 {name=l3opb lab=vdda}
-T {level 4, s3: c to d[3:0]} 1500 -2420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -2160 0 0 {name=MP4Z[3:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1540 -2130 0 1 {name=l4zpd lab=c[6:0:2]}
-C {devices/lab_pin.sym} 1500 -2160 0 0 {name=l4zpg lab=s3}
-C {devices/lab_pin.sym} 1540 -2190 0 1 {name=l4zps lab=d[3:0]}
-C {devices/lab_pin.sym} 1540 -2160 0 1 {name=l4zpb lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -1880 0 0 {name=MP4O[3:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1540 -1850 0 1 {name=l4opd lab=c[7:1:2]}
-C {devices/lab_pin.sym} 1500 -1880 0 0 {name=l4opg lab=s3b}
-C {devices/lab_pin.sym} 1540 -1910 0 1 {name=l4ops lab=d[3:0]}
-C {devices/lab_pin.sym} 1540 -1880 0 1 {name=l4opb lab=vdda}
-T {level 5, s4: d to e[1:0]} 1900 -2420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -2160 0 0 {name=MP5Z[1:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 -2130 0 1 {name=l5zpd lab=d[2:0:2]}
-C {devices/lab_pin.sym} 1900 -2160 0 0 {name=l5zpg lab=s4}
-C {devices/lab_pin.sym} 1940 -2190 0 1 {name=l5zps lab=e[1:0]}
-C {devices/lab_pin.sym} 1940 -2160 0 1 {name=l5zpb lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -1880 0 0 {name=MP5O[1:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 -1850 0 1 {name=l5opd lab=d[3:1:2]}
-C {devices/lab_pin.sym} 1900 -1880 0 0 {name=l5opg lab=s4b}
-C {devices/lab_pin.sym} 1940 -1910 0 1 {name=l5ops lab=e[1:0]}
-C {devices/lab_pin.sym} 1940 -1880 0 1 {name=l5opb lab=vdda}
-T {level 6, s5: e to out} 2300 -2420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -2160 0 0 {name=MP6Z L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2340 -2130 0 1 {name=l6zpd lab=e[0]}
-C {devices/lab_pin.sym} 2300 -2160 0 0 {name=l6zpg lab=s5}
-C {devices/lab_pin.sym} 2340 -2190 0 1 {name=l6zps lab=out}
-C {devices/lab_pin.sym} 2340 -2160 0 1 {name=l6zpb lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -1880 0 0 {name=MP6O L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2340 -1850 0 1 {name=l6opd lab=e[1]}
-C {devices/lab_pin.sym} 2300 -1880 0 0 {name=l6opg lab=s5b}
-C {devices/lab_pin.sym} 2340 -1910 0 1 {name=l6ops lab=out}
-C {devices/lab_pin.sym} 2340 -1880 0 1 {name=l6opb lab=vdda}
-T {channel 1 path: six gates held on from t32} 0 -1660 0 0 0.3 0.3 {}
-T {Same gate sizes and count as a tree path, so outref has the source
-resistance that out has at any code.} 0 -1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -1360 0 0 {name=MPR[5:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 40 -1330 0 1 {name=lrpd lab=t32,r[4:0]}
+C {devices/lab_pin.sym} 40 -1330 0 1 {name=lrpd lab=t32,rr}
 C {devices/lab_pin.sym} 0 -1360 0 0 {name=lrpg lab=vssa}
-C {devices/lab_pin.sym} 40 -1390 0 1 {name=lrps lab=r[4:0],outref}
+C {devices/lab_pin.sym} 40 -1390 0 1 {name=lrps lab=rr,outref}
 C {devices/lab_pin.sym} 40 -1360 0 1 {name=lrpb lab=vdda}
-T {off gates on each path node, as the unselected branch in the tree} 700 -1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -1360 0 0 {name=MPRD[5:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 740 -1330 0 1 {name=lrdpd lab=t32}
-C {devices/lab_pin.sym} 700 -1360 0 0 {name=lrdpg lab=vdda}
-C {devices/lab_pin.sym} 740 -1390 0 1 {name=lrdps lab=r[4:0],outref}
-C {devices/lab_pin.sym} 740 -1360 0 1 {name=lrdpb lab=vdda}
-T {select inverters, s5 to s0} 1500 -1660 0 0 0.3 0.3 {}
-T {each drives up to 64 gates, about 60 fF} 1500 -1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -1500 0 0 {name=MPI[5:0] L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1540 -1470 0 1 {name=lipd lab=s5b,s4b,s3b,s2b,s1b,s0b}
-C {devices/lab_pin.sym} 1500 -1500 0 0 {name=lipg lab=s5,s4,s3,s2,s1,s0}
-C {devices/lab_pin.sym} 1540 -1530 0 1 {name=lips lab=vdda}
-C {devices/lab_pin.sym} 1540 -1500 0 1 {name=lipb lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 -1360 0 0 {name=MNI[5:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1540 -1390 0 1 {name=lind lab=s5b,s4b,s3b,s2b,s1b,s0b}
-C {devices/lab_pin.sym} 1500 -1360 0 0 {name=ling lab=s5,s4,s3,s2,s1,s0}
-C {devices/lab_pin.sym} 1540 -1330 0 1 {name=lins lab=vssa}
-C {devices/lab_pin.sym} 1540 -1360 0 1 {name=linb lab=vssa}
 T {wire loads, estimated until drawn} 2300 -1660 0 0 0.3 0.3 {}
 T {output runs to the buffers, about 40 um each} 2300 -1620 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2300 -1500 0 0 {name=Cwire_out value=6f m=1}

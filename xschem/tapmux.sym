@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {============================================================================} -60 -720 0 0 0.1 0.1 {}
-T {tapmux.sym   6-bit transmission-gate tap selector} -60 -705 0 0 0.1 0.1 {}
+T {tapmux.sym   64-tap selector, one-hot row and column} -60 -705 0 0 0.1 0.1 {}
 T {============================================================================} -60 -690 0 0 0.1 0.1 {}
 L 4 -60 -660 60 -660 {}
 L 4 60 -660 60 660 {}
@@ -207,24 +207,54 @@ T {t62} -55 -606 0 0 0.12 0.12 {}
 L 7 -80 -620 -60 -620 {}
 B 5 -82.5 -622.5 -77.5 -617.5 {name=t63 dir=in}
 T {t63} -55 -626 0 0 0.12 0.12 {}
+L 7 60 180 80 180 {}
+B 5 77.5 177.5 82.5 182.5 {name=cb0 dir=in}
+T {cb0} 55 174 0 1 0.12 0.12 {}
+L 7 60 200 80 200 {}
+B 5 77.5 197.5 82.5 202.5 {name=cb1 dir=in}
+T {cb1} 55 194 0 1 0.12 0.12 {}
+L 7 60 220 80 220 {}
+B 5 77.5 217.5 82.5 222.5 {name=cb2 dir=in}
+T {cb2} 55 214 0 1 0.12 0.12 {}
 L 7 60 240 80 240 {}
-B 5 77.5 237.5 82.5 242.5 {name=s0 dir=in}
-T {s0} 55 234 0 1 0.12 0.12 {}
+B 5 77.5 237.5 82.5 242.5 {name=cb3 dir=in}
+T {cb3} 55 234 0 1 0.12 0.12 {}
 L 7 60 260 80 260 {}
-B 5 77.5 257.5 82.5 262.5 {name=s1 dir=in}
-T {s1} 55 254 0 1 0.12 0.12 {}
+B 5 77.5 257.5 82.5 262.5 {name=cb4 dir=in}
+T {cb4} 55 254 0 1 0.12 0.12 {}
 L 7 60 280 80 280 {}
-B 5 77.5 277.5 82.5 282.5 {name=s2 dir=in}
-T {s2} 55 274 0 1 0.12 0.12 {}
+B 5 77.5 277.5 82.5 282.5 {name=cb5 dir=in}
+T {cb5} 55 274 0 1 0.12 0.12 {}
 L 7 60 300 80 300 {}
-B 5 77.5 297.5 82.5 302.5 {name=s3 dir=in}
-T {s3} 55 294 0 1 0.12 0.12 {}
+B 5 77.5 297.5 82.5 302.5 {name=cb6 dir=in}
+T {cb6} 55 294 0 1 0.12 0.12 {}
 L 7 60 320 80 320 {}
-B 5 77.5 317.5 82.5 322.5 {name=s4 dir=in}
-T {s4} 55 314 0 1 0.12 0.12 {}
+B 5 77.5 317.5 82.5 322.5 {name=cb7 dir=in}
+T {cb7} 55 314 0 1 0.12 0.12 {}
 L 7 60 340 80 340 {}
-B 5 77.5 337.5 82.5 342.5 {name=s5 dir=in}
-T {s5} 55 334 0 1 0.12 0.12 {}
+B 5 77.5 337.5 82.5 342.5 {name=rb0 dir=in}
+T {rb0} 55 334 0 1 0.12 0.12 {}
+L 7 60 360 80 360 {}
+B 5 77.5 357.5 82.5 362.5 {name=rb1 dir=in}
+T {rb1} 55 354 0 1 0.12 0.12 {}
+L 7 60 380 80 380 {}
+B 5 77.5 377.5 82.5 382.5 {name=rb2 dir=in}
+T {rb2} 55 374 0 1 0.12 0.12 {}
+L 7 60 400 80 400 {}
+B 5 77.5 397.5 82.5 402.5 {name=rb3 dir=in}
+T {rb3} 55 394 0 1 0.12 0.12 {}
+L 7 60 420 80 420 {}
+B 5 77.5 417.5 82.5 422.5 {name=rb4 dir=in}
+T {rb4} 55 414 0 1 0.12 0.12 {}
+L 7 60 440 80 440 {}
+B 5 77.5 437.5 82.5 442.5 {name=rb5 dir=in}
+T {rb5} 55 434 0 1 0.12 0.12 {}
+L 7 60 460 80 460 {}
+B 5 77.5 457.5 82.5 462.5 {name=rb6 dir=in}
+T {rb6} 55 454 0 1 0.12 0.12 {}
+L 7 60 480 80 480 {}
+B 5 77.5 477.5 82.5 482.5 {name=rb7 dir=in}
+T {rb7} 55 474 0 1 0.12 0.12 {}
 L 7 60 -20 80 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=out dir=out}
 T {out} 55 -26 0 1 0.12 0.12 {}

@@ -20,6 +20,7 @@ module tb_almtic_logic;
     logic [8:0] dac1_p, dac1_n, dac2_p, dac2_n;
     logic [9:0] code1, code2, dout;
     logic       valid1, valid2, dvalid, dch;
+    logic [7:0] trim_col_n, trim_row_n;
     logic [5:0] trim;
 
     logic [9:0] model_code1, model_code2, model_dout;
@@ -33,6 +34,24 @@ module tb_almtic_logic;
     bit     running = 1'b0;
 
     almtic_logic dut (.*);
+
+    // The code that the row and column lines select: 8 x row + column, and
+    // unknown unless exactly one line of each is low.
+    function automatic logic [2:0] selected(input logic [7:0] lines_n);
+        logic [2:0] index;
+        integer low;
+        low = 0;
+        index = 'x;
+        for (int line = 0; line < 8; line++)
+            if (lines_n[line] === 1'b0) begin
+                low++;
+                index = 3'(line);
+            end else if (lines_n[line] !== 1'b1)
+                low = 2;
+        return low == 1 ? index : 3'bx;
+    endfunction
+
+    always_comb trim = {selected(trim_row_n), selected(trim_col_n)};
 
     almtic_model model (
         .clk       (clk),

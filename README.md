@@ -35,7 +35,7 @@ timing and the trim procedure.
                         |                          |
                         +---[trim register, stream]---> dout, dvalid, dch
   vdda -- [rstring, 64 taps] -- tap 32 ---------------> [fvf] --> vctrl1
-                         \---- [tapmux] <-- trim[5:0] -> [fvf] --> vctrl2
+                         \---- [tapmux] <-- row, column -> [fvf] --> vctrl2
 ```
 
 Each comparator decision reaches its DAC driver through a set-reset store
@@ -112,7 +112,7 @@ bench runs in `signoff/almtic.toml`, where its row is met. These three items
 and the plan budgets that are not met stand in `signoff/pending`. The
 stretch image row (-66 dBc) is missed, because a gain mismatch of 0.15%
 alone gives -62.5 dBc. The four planted faults are caught: two tap-mux
-select bits exchanged (trimdc row), the two trim buffer inputs exchanged
+column lines exchanged (trimdc row), the two trim buffer inputs exchanged
 (the model's instant is flat, the routine keeps code 32, and
 residual_plus50 fails), a via missing in the drawn sampler (LVS of
 `signoff/sampler.toml`) and the bit stores opened on the wrong clk phase
