@@ -60,6 +60,7 @@ xcode   trim0 trim1 trim2 trim3 trim4 trim5 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
 +       rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vdda trimcode
 Xdut    cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
 +       rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vctrl1 vctrl2 vdda 0 trimdac
+
 Xsampler vinp vinn ck1 ck2 vctrl1 vctrl2 top1p top1n top2p top2n vdda 0 sampler
 Xdac1p  top1p 0 0 0 0 0 0 0 0 0 vref 0                             cdac
 Xdac1n  top1n 0 0 0 0 0 0 0 0 0 vref 0                             cdac

@@ -152,9 +152,9 @@ the corner or point of each extreme.
    * - SNDR
      - 64-sample coherent sine, 9.69 MHz, -1 dBFS, code 32, thermal noise
        added from .noise
-     - 56.64 (ff_hot)
-     - 56.95
-     - 58.26 (ss_cold)
+     - 56.05 (ff_hot)
+     - 56.59
+     - 57.21 (ss_cold)
      - dB
      - extracted, full
    * - SNDR, 256 samples
@@ -167,7 +167,7 @@ the corner or point of each extreme.
    * - Power, all supplies and vref
      - logic as the kit's transistors
      -
-     - 0.860
+     - 0.888
      -
      - mW
      - extracted, power
@@ -180,9 +180,9 @@ the corner or point of each extreme.
      - schematic mismatch, comp
    * - Channel gain mismatch
      - 30 seeds, magnitude
-     - 0.001
+     - 0.000
      -
-     - 0.039
+     - 0.049
      - %
      - extracted, schematic mismatch, gain
    * - Channel 2 shift, earliest
@@ -216,7 +216,7 @@ the corner or point of each extreme.
    * - Channel 2 shift at code 32, random
      - sigma over 30 seeds
      -
-     - 2.38
+     - 2.56
      -
      - ps
      - extracted, schematic mismatch, skew
@@ -239,19 +239,19 @@ the corner or point of each extreme.
      - bench skew +50 ps on ck2
      - -1.16 (ss_cold)
      - -0.12
-     - 0.61 (ff_hot)
+     - 0.60 (ff_hot)
      - ps
      - search on the model, extracted trim path, model
    * - Skew left after the search
      - bench skew -50 ps on ck2
-     - -0.46 (tt)
+     - -2.44 (ss_cold)
      - -0.46
-     - 0.62 (ss_cold)
+     - 0.01 (ff_hot)
      - ps
      - as above
    * - Interleaving image after trim
      - 9.7 MHz, -1 dBFS, 0.15% gain mismatch, larger skew left
-     - -62.72 (ss_cold)
+     - -62.71 (ff_hot)
      - -62.61
      - -62.61 (tt)
      - dBc
@@ -265,16 +265,16 @@ the corner or point of each extreme.
      - model and extracted, model
    * - Vctrl buffer phase margin
      - worst of both loops, hold and track, codes 0 and 63
-     - 50.6 (ff_hot)
-     - 53.6
-     - 56.3 (ss_cold)
+     - 52.7 (ff_hot)
+     - 56.4
+     - 61.3 (ss_cold)
      - deg
      - extracted sampler as load, fvf
    * - Vctrl start-up
      - to 0.5 mV after the supply ramp
-     - 1.99 (ff_hot)
-     - 2.14
-     - 2.20 (ss_cold)
+     - 1.95 (ff_hot)
+     - 1.91
+     - 2.16 (ss_cold)
      - us
      - extracted sampler as load, startup
    * - Vctrl step
@@ -286,16 +286,16 @@ the corner or point of each extreme.
      - schematic, trimdc
    * - Routed logic setup slack
      - slow and fast Liberty corners, 5% derate
-     - +0.012 (slow)
+     - +0.014 (slow)
      -
-     - +0.198 (fast)
+     - +0.202 (fast)
      - ns
      - routed, flow
    * - Routed logic hold slack
      - as above
-     - +0.305 (fast)
+     - +0.317 (fast)
      -
-     - +0.947 (slow)
+     - +0.715 (slow)
      - ns
      - routed, flow
 
@@ -307,7 +307,7 @@ router or DRC violation.
 The noise added in the SNDR runs is 47.5 uV a side from the sampler and
 178.6 uV differential from the comparator, estimates of .noise at tt,
 because ngspice has no periodic noise analysis. The output spectrum of the
-full bench at tt in the sign-off run (56.9 dB SNDR, extracted sampler) is
+full bench at tt in the sign-off run (56.6 dB SNDR, extracted sampler) is
 shown below.
 
 .. image:: plots/spectrum_tt.png
@@ -333,22 +333,25 @@ a time (``make skew_groups``) gave the shares of doc/failures.rst 12.1: on
 the first release's sampler the discharge reference took 8.89 ps and the
 clock buffer 7.06 ps of 10.46 ps, and on this one (with the 10.5 um
 resistor) 1.37 ps, 1.75 ps and 0.97 ps for the Vctrl buffers. The sign-off
-run's skew bench, without the other channel's kick, gives -4.85 to +3.19 ps
-and 2.38 ps sigma over the same 30 seeds on the 9 um resistor.
+run's skew bench, without the other channel's kick, gives -5.70 to +4.42 ps
+and 2.56 ps sigma over the same 30 seeds on the 9 um resistor and the
+one-hot tap mux, against -4.85 to +3.19 ps and 2.38 ps with the tree; the
+same seed numbers gave other draws once the device list changed (the gain
+bench's seeds moved too).
 
 The model's records use the parameters that the sign-off's model bench took
 at tt (``make density`` and ``make model_spectrum`` with MODEL_RUN naming
 the sign-off run of this release), and they are the model's, not the
 transistors'. The model has an ideal quantiser with the gain, offset and
 noise of the block runs and no DAC mismatch, so its code density (2^20
-samples) shows only noise: DNL -0.038 to +0.035 LSB, INL -0.027 to
+samples) shows only noise: DNL -0.040 to +0.037 LSB, INL -0.030 to
 +0.028 LSB, no missing code, as shown below.
 
 .. image:: plots/model_density.png
 
 The routine on the model at a +50 ps bench skew chose code 13, leaving
 0.30 ps in the model, and a 16384-sample record there (9.70 MHz, -1 dBFS)
-gives 60.56 dB SNDR, 85.7 dB SFDR and an image of -100.0 dBc, the model
+gives 60.56 dB SNDR, 85.9 dB SFDR and an image of -101.0 dBc, the model
 having no gain mismatch in this record. The spectrum is shown below.
 
 .. image:: plots/model_spectrum.png
@@ -589,15 +592,15 @@ The following budgets of the design plan are not met, and each stands in
   outside a 20% band. The shared reference's current follows neither the
   supply nor the resistor corner. No corner tracking from a replica is built,
   because the worst-corner span (-67.5 and +65.8 ps at ff_hot, -40 C) already
-  covers 50 ps plus 3 sigma of the random skew (3 x 2.38 ps), and the largest
+  covers 50 ps plus 3 sigma of the random skew (3 x 2.56 ps), and the largest
   step (3.50 ps at ss_cold, 85 C) meets the 3.6 ps target.
 - The RC share of the trim sensitivity at code 0 reaches 0.40 at
   ss_cold, 85 C against 0.25, the Vctrl error at the sampling instant
-  after the hold-phase recharge 0.97 mV at ff_hot (0.50 mV at tt, fvf bench)
+  after the hold-phase recharge 1.22 mV at ff_hot (0.45 mV at tt, fvf bench)
   against 0.3 mV, and the vref ripple at the
   comparator clock edges 4.6 mV at tt and 6.4 mV at ss_cold against 1.1 mV (full bench).
 - The conversion error beyond quantisation keeps the 64-sample SNDR at tt
-  (56.95 dB) below the 58 dB aim.
+  (56.59 dB) below the 58 dB aim.
 - The even-order part of the sampling-instant shift at code 63 is 15 to
   21 ps at tt (0.1, 0.6 and 1.1 V inputs, single-switch runs), because MTOP
   still conducts where ct exceeds vdda plus its threshold. The SNDR rows

@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 740 -2160 0 1 {name=lrb lab=vdda}
 T {channel 1 path: two gates held on from t32} 0 -1660 0 0 0.3 0.3 {}
 T {Same size and count as a selected path, so outref has the source resistance
 that out has at any code. The off switches on out and the row buses leak
-picoamps with their gates 0.3 V above the taps, so the copy leaves them out.} 0 -1620 0 0 0.2 0.2 {}
+picoamps with their gates at least 0.3 V above the taps, so the copy leaves them out.} 0 -1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -1360 0 0 {name=MPR[1:0] L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -70,28 +70,28 @@ given in the following table.
 
 | Row | Limit | Typical | Worst of the corners | View | Run |
 |---|---|---|---|---|---|
-| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 56.95 dB | 56.64 dB (ff_hot) | extracted | sign-off, bench full |
-| Power, all supplies and vref | at most 2 mW | 0.860 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
+| SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 56.59 dB | 56.05 dB (ff_hot) | extracted | sign-off, bench full |
+| Power, all supplies and vref | at most 2 mW | 0.888 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
 | Comparator offset sigma, 30 seeds | at most 4 mV | 2.77 mV | tt only | schematic mismatch | sign-off, bench comp |
-| Channel gain mismatch, 30 seeds | at most 0.15% | 0.039%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
+| Channel gain mismatch, 30 seeds | at most 0.15% | 0.049%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
 | Trim span, codes 0 to 63 | -60 and +60 ps | -83.2 to +81.8 ps | -67.5 to +65.8 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
 | Largest trim step | at most 4 ps | 2.67 ps | 3.50 ps (ss_cold, 85 C) | extracted | sign-off, bench trim |
 | Smallest trim step | at least 0 ps | 2.53 ps | 2.09 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
 | Switch gate-source voltage | at most 1.9 V | 1.416 V | 1.475 V (ff_hot, 85 C) | extracted | sign-off, bench trim |
 | Skew left after the search, +50 ps | within 6 ps | -0.12 ps | -1.16 ps (ss_cold) | search on the model, skew on the extracted trim path | sign-off, bench model |
-| Skew left after the search, -50 ps | within 6 ps | -0.46 ps | 0.62 ps (ss_cold) | as above | sign-off, bench model |
+| Skew left after the search, -50 ps | within 6 ps | -0.46 ps | -2.44 ps (ss_cold) | as above | sign-off, bench model |
 | Image after trim, 9.7 MHz, -1 dBFS, 0.15% gain mismatch | at most -60 dBc | -62.61 dBc | -62.61 dBc (tt) | model | sign-off, bench model |
 | Model against transistors, shift over 64 codes | at most 3 ps | 0.11 ps | 0.26 ps (ss_cold) | model and extracted | sign-off, bench model |
-| Vctrl buffer phase margin | at least 45 deg | 53.6 deg | 50.6 deg (ff_hot) | extracted sampler as load | sign-off, bench fvf |
-| Vctrl start-up to 0.5 mV | at most 10 us | 2.14 us | 2.20 us (ss_cold) | extracted sampler as load | sign-off, bench startup |
+| Vctrl buffer phase margin | at least 45 deg | 56.4 deg | 52.7 deg (ff_hot) | extracted sampler as load | sign-off, bench fvf |
+| Vctrl start-up to 0.5 mV | at most 10 us | 1.91 us | 2.16 us (ss_cold) | extracted sampler as load | sign-off, bench startup |
 | Vctrl monotonic in code (own row) | at least 2 mV a step | 4.29 mV | 4.05 mV (ss_cold) | schematic | sign-off, bench trimdc |
-| Channel skew at code 32, 30 seeds, sigma (own row) | at most 3.3 ps | 2.38 ps | tt only | extracted, schematic mismatch | sign-off, bench skew |
+| Channel skew at code 32, 30 seeds, sigma (own row) | at most 3.3 ps | 2.56 ps | tt only | extracted, schematic mismatch | sign-off, bench skew |
 | Worst bootsw terminal voltage, trim bench (own row) | at most 1.95 V | 1.876 V | 2.032 V (ff_hot, -40 C), pending | extracted | sign-off, bench trim |
 | Worst bootsw terminal voltage, sampler bench (own row) | at most 1.95 V | 1.873 V | 1.963 V (ff_hot), pending | extracted | sign-off, bench sampler |
 | Switch gate-source, sampler alone, Vctrl from the trim DAC (own row) | at most 1.9 V | 1.424 V | 1.491 V (ff_hot) | extracted | sign-off, bench sampler |
 | Logic bench around the model, failures | 0 | 0 | no corner | RTL and model, Icarus | sign-off, bench logic |
 | Logic outputs unknown after reset | 0 | 0 | no corner | RTL, Icarus | sign-off, bench logic |
-| Routed logic, setup and hold slack | at least 0 ns | | slow: +0.012 and +0.947 ns; fast: +0.198 and +0.305 ns | routed, 5% derate | sign-off, bench flow |
+| Routed logic, setup and hold slack | at least 0 ns | | slow: +0.014 and +0.715 ns; fast: +0.202 and +0.317 ns | routed, 5% derate | sign-off, bench flow |
 | Routed logic, router and DRC violations | 0 | 0 | | routed | sign-off, bench flow |
 | Switch gate-source, sampler alone, Vctrl at both window ends | at most 1.9 V | | 1.491 V (ff_hot), judged with the trim DAC's schematic and held open by a tool row | extracted | `signoff run signoff/sampler.toml`, bench sampler |
 
@@ -121,43 +121,43 @@ the figures of each block are in the datasheet.
 
 ### 2.1 Run time
 
-Two CI runs of this release in clean clones (8 cores, empty HOME, `.ci/run`
-under `/usr/bin/time`, `signoff run -j 6`, the second on a commit that
-changed only text) took 64.5 and 56.3 minutes of wall time and 297.2 and
-272.0 CPU-minutes (user plus system), against the plan's 180 CPU-minutes and
-the 30-minute aim; this stands open in `signoff/pending`. Their figures were
-the same. The CPU time of each bench, summed over its runs from a sample of
-every process every 2 s (284.8 and 259.6 of the minutes; the flow and logic
-benches and the short processes are not in it), is given below.
+The CI run of this release in a clean clone (8 cores, empty HOME, `.ci/run`
+under `/usr/bin/time`, `signoff run -j 4`) took 57.0 minutes of wall time and
+181.8 CPU-minutes (user plus system), against the plan's 180 CPU-minutes and
+the 30-minute aim; this stands open in `signoff/pending`. The CPU time of each
+bench, summed over its runs from a sample of every process every 2 s (175.0
+of the minutes; the short processes are not all in it), is given below with
+that of the two CI runs of the release before, at `-j 6`.
 
-| Bench | Runs | CPU-minutes, first run | second run |
+| Bench | Runs | CPU-minutes | release before |
 |---|---|---|---|
-| trim | 9 points | 59.7 | 55.5 |
-| full | 3 corners | 59.1 | 51.2 |
-| gain | 30 seeds | 51.7 | 54.9 |
-| model | 3 corners | 23.0 | 23.5 |
-| model, trim-buffer fault | 3 corners | 21.6 | 12.6 |
-| skew | 30 seeds | 19.4 | 13.7 |
-| power | tt | 12.4 | 11.3 |
-| fvf | 3 corners | 12.2 | 12.5 |
-| comp | 30 seeds | 6.8 | 8.5 |
-| sampler, both configurations | 3 corners each | 10.1 | 6.6 |
-| startup, trimdc, tap-mux fault | 3 corners each | 2.5 | 2.4 |
-| unit tests, routine cases, model logic | | 5.7 | 6.4 |
+| full | 3 corners | 34.4 | 59.1, 51.2 |
+| trim | 9 points | 33.8 | 59.7, 55.5 |
+| gain | 30 seeds | 30.7 | 51.7, 54.9 |
+| model | 3 corners | 16.5 | 23.0, 23.5 |
+| model, trim-buffer fault | 3 corners | about 10.4 | 21.6, 12.6 |
+| skew | 30 seeds | 10.2 | 19.4, 13.7 |
+| power | tt | 9.1 | 12.4, 11.3 |
+| comp | 30 seeds | 6.7 | 6.8, 8.5 |
+| fvf | 3 corners | 6.4 | 12.2, 12.5 |
+| sampler, both configurations | 3 corners each | 4.9 | 10.1, 6.6 |
+| flow | slow and fast Liberty | 4.0 | |
+| routine cases, RTL benches | | 3.1 | |
+| startup, trimdc, logic, tap-mux and logic faults | | 1.8 | 2.5, 2.4 |
 
-Sign-off runs the trim bench at nine points, of which two repeat a corner's
-own temperature (ss_cold at -40 C, ff_hot at 85 C), 11 to 14 CPU-minutes. The
-tap mux's 150 static PMOS take about a quarter of every run that holds the
-trim DAC: a tt trim point took 242 CPU-seconds with the mux replaced by two
-resistors (a timing probe only, not a design) against 331 with it. The wall
-time is the spec check (44.4 and 41.8 minutes), whose longest single runs are the
-full bench's corners (about 20 CPU-minutes each) and the power bench, then
-the planted faults (14.6 and 8.9 minutes), where the model bench's three
-corners take two rounds of two cores. Against the first CI run of this release (86
-minutes) the skew bench calibrates with two ramps instead of six, the model
-bench takes its sampler points from its own sweep, the power bench averages
-one conversion a channel, and sign-off runs six simulations at once
-(doc/failures.rst 12.11).
+The tap mux is now a one-hot row and column mux of 74 devices in place of
+the six-level tree of 150, which had taken a quarter of every run that holds
+the trim DAC, and sign-off runs four simulations at once instead of six
+(doc/failures.rst 12.12). The CPU time of a run moves with the machine's
+load: one gain seed run alone took 42 CPU-seconds at one hour and 69 at
+another, and within the same few minutes 42 alone, 57 to 59 each with three
+at once and 69 to 70 each with four. Sign-off runs
+the trim bench at nine points, of which two repeat a corner's own
+temperature (ss_cold at -40 C, ff_hot at 85 C), about 7.5 CPU-minutes. The
+wall time is the spec check (39.6 minutes), whose longest single runs are
+the full bench's corners and the power bench, then the planted faults (12.3
+minutes), where the model bench's three corners run one after another on
+one core.
 
 ## 3 Commands
 
