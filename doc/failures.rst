@@ -939,12 +939,12 @@ segments was not found.
 The same probes showed how much the machine's load costs: the tree's gain
 seed took 74 CPU-seconds with five to eight simulations running, and 55
 alone; with the one-hot mux it takes 42 alone. Sign-off now runs four
-simulations at once instead of six. The CI run of this release in a clean
-clone then took 181.8 CPU-minutes and 57.0 minutes, against 272.0 and 56.3
-for the release before, still 1.8 CPU-minutes over the 180; the same gain
-seed took 69 CPU-seconds alone later that day, so the host's load alone
-moves the figure by more than that (README section 2.1). Every row kept its
-verdict. Against the release before, the SNDR reads 56.59, 56.05 and 57.21
+simulations at once instead of six. Two CI runs of this release in clean
+clones then took 181.8 and 179.6 CPU-minutes and 57.0 and 58.9 minutes,
+against 272.0 and 56.3 for the release before: at the 180 CPU-minute line,
+and the same gain seed took 69 CPU-seconds alone later that day, so the
+host's load alone moves the figure by more than the margin (README section
+2.1). Every row kept its verdict. Against the release before, the SNDR reads 56.59, 56.05 and 57.21
 dB at tt, ff_hot and ss_cold (56.95, 56.64, 58.26), the power 0.888 mW
 (0.860; the routed logic's ten more flops), the random skew 2.56 ps sigma
 (2.38; the seeds draw other values once the device list changes), and the
