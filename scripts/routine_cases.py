@@ -37,6 +37,7 @@ CASES = {
     "quarter_rate": 4,
     "aliased_phases": 4,
     "off_bin_60ppm": 4,
+    "round_4900khz": 16,
     "no_stream": 1,
     "out_of_range_late": 1,
     "out_of_range_early": 1,

@@ -38,6 +38,9 @@ module tb_trim_search;
     localparam real BIAS_PS     = 0.1;
     localparam real ESTIMATE_PS = 3.0;
 
+    // skew left after a search, the residual limit of the specification
+    localparam real RESIDUAL_PS = 6.0;
+
     string case_name, params;
     real   amplitude_codes, amplitude_v;
 
@@ -487,6 +490,38 @@ module tb_trim_search;
     endtask
 
     // ------------------------------------------------------------------------
+    // Round tone frequency
+    // ------------------------------------------------------------------------
+
+    // A tone at p/q of the rate gives codes that repeat every q samples, so
+    // its quantisation error does not average over a block. Sixteen start
+    // phases are spread over one step of 2 pi/q, where the sampled phases
+    // fall. Each search starts at code 32 with a bench skew of +50 ps, and an
+    // accepted tone must leave the model within the residual limit.
+    task automatic round_tone(input string label, input real frequency_hz, input int period);
+        trim_status_t status;
+        logic [5:0]   code;
+        real          phase, left;
+        bit           passed;
+
+        for (int k = 0; k < 16; k++) begin
+            phase = 2.0 * PI * k / (16.0 * period);
+            tone(frequency_hz, phase);
+            model.bench_skew_ps = 50.0;
+            routine.write_code(6'd32);
+            routine.search(amplitude_codes, 6'd32, status, code);
+            left = shift_ps(trim);
+            if (status == TRIM_OK)
+                passed = left <= RESIDUAL_PS && left >= -RESIDUAL_PS;
+            else
+                passed = status != TRIM_OUT_OF_RANGE && code == 6'd32 && trim == 6'd32;
+            report(passed, $sformatf("%s_phase_%0d status %s, code %0d, register %0d, start phase %.5f rad, skew left %.3f ps, estimate %.3f ps",
+                                     label, k, status_name(status), code, trim, phase, left,
+                                     routine.residual_ps));
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
     // Stream lost during the search
     // ------------------------------------------------------------------------
 
@@ -558,6 +593,7 @@ module tb_trim_search;
         else if (case_name == "quarter_rate")        quarter_rate();
         else if (case_name == "aliased_phases")      aliased_phases();
         else if (case_name == "off_bin_60ppm")       off_bin_60ppm();
+        else if (case_name == "round_4900khz")       round_tone("round_4900khz", 4.9e6, 200);
         else if (case_name == "no_stream")           no_stream();
         else if (case_name == "out_of_range_late")   out_of_range(150.0);
         else if (case_name == "out_of_range_early")  out_of_range(-150.0);
