@@ -422,8 +422,22 @@ a block on (0.080 ps at 7.75, 0.8 ps at 2.25, ideal sampled tones at 12 to
 24 phases). The routine measures the tone's frequency from the lag-one
 correlation of the interleaved codes and refuses a tone within 8 beat cycles
 of fs/4. The programmed tone is 9 beat cycles below fs/4, on an odd bin so
-that the codes do not repeat within the block. The tones taken are given in
-the following table.
+that the codes do not repeat within the block.
+
+A tone whose sampled phases repeat within the block leaves a quantisation
+error that is locked to the tone and does not average out of F. A round
+frequency is the usual case. At 4.900 MHz, which is 49/200 of the rate, both
+channels' codes repeat every 200 samples, and the zero of F can then sit
+several trim steps from the skew's zero, by an amount that depends on the
+tone's phase against the clock. The routine therefore measures the tone's
+frequency to about 1e-9 cycles a pair from channel 1's phase advance between
+the two halves of the block. It quantises the measured tone with an ideal
+10-bit quantiser at 16 phases, each with its own offset of each channel
+within one LSB, and forms F on each trial. A tone for which one trial reads
+a skew of 2 ps or more is refused. The programmed tone reads below 0.8 ps on
+the model at every corner, and most round frequencies in the window are
+refused. The tones taken are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +455,9 @@ the following table.
    * - Level of each channel
      - within 3 dB of the programmed tone
      - within 3 dB of the programmed tone
+   * - Skew read on the ideally quantised tone
+     - below 2 ps in each of the 16 trials
+     - below 2 ps in each of the 16 trials
 
 The routine first checks the tone at the starting code. A tone folded from
 fs - fin gives the same codes with the skew turned round, so one block is
@@ -456,8 +473,8 @@ of converter time.
 
 The routine returns a status and a code. Every status but ok and
 out_of_range writes the starting code back. The checks run in the order
-channel silent, lag-one window, distance from fs/4, level. The status values
-are given in the following table.
+channel silent, lag-one window, distance from fs/4, level, quantisation. The
+status values are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -504,11 +521,19 @@ are given in the following table.
    * - 9
      - no_response
      - that ratio lies between -0.25 and +0.25
+   * - 10
+     - periodic
+     - one of the 16 trials of the measured tone through an ideal quantiser
+       reads a skew of 2 ps or more, because the tone's sampled phases
+       repeat within the block (a round frequency such as 4.900 MHz)
 
 The routine's cases (make routine, on the model) cover tones at 2.25, 2.75
 and 8.25 beat cycles a block at four start phases each, a tone at exactly
-fs/4 and a folded tone at four phases each, and tones 60 ppm off the
-programmed bin on either side. All 51 cases pass in the run of this release.
+fs/4 and a folded tone at four phases each, tones 60 ppm off the
+programmed bin on either side, and a 4.900 MHz tone at 16 start phases over
+one 2 pi/200 step with a bench skew of +50 ps, where the routine must either
+refuse the tone or leave the model within 6 ps. All 67 cases pass in the run
+of this release.
 
 The routine was run on the model at every corner by the model bench, and
 the code it chose was then simulated on the transistor trim path with the

@@ -342,7 +342,7 @@ given in the following table.
        model predicts.
      - The routine cases in CI (make routine): 2.25, 2.75 and 8.25 beat
        cycles at four phases each, exactly fs/4 and an aliased tone at four
-       phases each, and a tone 60 ppm off its bin; 51 cases pass, none missed.
+       phases each, and a tone 60 ppm off its bin.
    * - 23
      - A continuous echo at exactly fs/4, locked to the crystal, gives a
        false skew of -31.5 ns, so a background loop would run to a rail,
@@ -377,3 +377,10 @@ given in the following table.
      - Belongs to the drawn channel core, which is later work.
      - Not covered in this release; the CDACs and comparators are still
        schematics with estimated wire loads.
+   * - 27
+     - A 4.9 MHz tone repeats its codes every 200 samples, and the search
+       ended ok 7.2 ps from zero.
+     - high
+     - F on the measured tone quantised ideally at 16 phases; refused
+       (periodic) from 2 ps.
+     - Routine case round_4900khz (make routine).

@@ -968,3 +968,54 @@ failed (0.148% and 0.140%), and with nodesets on every segment node as well,
 and the tap, Vctrl and buffer nodesets is the release's form: its 30 gain
 seeds at tt all reached their operating point by dynamic gmin stepping, with
 0.051% of gain mismatch at most (signoff sim, extracted sampler).
+
+12.14 Round tone frequencies inside the trim window
+---------------------------------------------------
+
+The routine took a 4.9 MHz tone at -1 dBFS, which lies inside its window,
+and reported ok with a code up to three steps off. 4.9 MHz is 49/200 of the
+rate, so both channels' codes repeat every 200 samples, the quantisation
+error is locked to the tone, and its share of F depends on the tone's phase
+against the clock. The routine case round_4900khz (16 start phases over one
+2 pi/200 step, bench skew +50 ps, tests/cases/model_linear.txt) left 7.000
+ps at code 13 and 8.000 ps at code 18 where the zero lies between codes 15
+and 16. With the parameters of the model bench at tt (signoff sim) the same
+16 phases gave codes 11 to 15 and up to 5.49 ps. Every earlier case's tone
+either had a code period as long as the block or longer, or was refused
+before the search, so none of them met the fault.
+
+A copy of F on an ideal quantiser, written in numpy for the purpose and not
+kept, showed where the bias comes from. The products of F repeat when the
+tone's phase over half a cycle repeats, that is after Q pairs, where Q is
+the denominator of 4 fin/fs. With Q up to about 700 the worst phase gave 9
+to 12 ps, and with Q near pi times the amplitude in LSB (about 1430 at -1
+dBFS) up to 8 ps, where the harmonics of the quantisation error pass their
+Bessel turning point. A sweep of the held values over the block of 3 LSB or
+more brought the bias back to the 1 to 2 ps of a tone with no short period.
+A rule on Q and that sweep alone would have refused the cases at 8.25 beat
+cycles and 60 ppm, whose bias is at that floor, and needed other limits at
+each level, so the routine instead quantises the measured tone ideally at
+16 phases, each with its own offset of each channel within one LSB, forms
+F on each trial and refuses the tone (status periodic) where one of them
+reads 2 ps or more. The frequency comes from channel 1's phase advance
+between the block's halves, to about 1e-9 cycles a pair, because a coarser
+value sweeps the trial's held values and hides the repeat.
+
+The routine was then run on the model from a temporary top, outside the
+project's benches, with the model bench parameters of tt, ss_cold and
+ff_hot (signoff sim). The tones at multiples of 12.5 kHz in the window (24
+tones, 8 start phases over one step of their code period, bench skews of +50
+and -50 ps) were refused in 380, 364 and 287 of 384 searches, and the
+accepted ones left at most 2.67, 3.32 and 3.16 ps. Of 200 tones at random
+frequencies, phases and bench skews between -55 and +55 ps, 26 were refused
+at tt and 23 at ss_cold, and the rest left at most 1.97 and 2.02 ps.
+Tones 0.25 and 0.5 Hz off 4.9 and 5.05 MHz were refused. Of the 24 tones 1
+to 300 Hz off them, 20 were taken in all four of their searches at tt,
+leaving 0.30 ps, and 4 read 2.0 to 2.5 ps in some searches and were refused
+there. A first limit of 2.5 ps let through tones that left 4.25 ps at
+ss_cold, and at 2 ps the worst was 3.32 ps. Over 8 phases the programmed
+tone reads at most 0.77 ps at the three corners (0.92 ps on the case
+parameters), and the tones 60 and 240 ppm off it and at 8.25 beat cycles at
+most 1.60 ps (1.66 ps). A refused tone costs one block and the check, about 3 s of
+Icarus time, and a search that passes the check about 1.5 s more than
+before. make routine lists no miss after the fix.

@@ -16,7 +16,8 @@ package trim_search_pkg;
         TRIM_ALIASED      = 6,
         TRIM_NO_STREAM    = 7,
         TRIM_NEAR_QUARTER = 8,
-        TRIM_NO_RESPONSE  = 9
+        TRIM_NO_RESPONSE  = 9,
+        TRIM_PERIODIC     = 10
     } trim_status_t;
 
     function automatic string status_name(input trim_status_t status);
@@ -31,6 +32,7 @@ package trim_search_pkg;
             TRIM_NO_STREAM:    return "no_stream";
             TRIM_NEAR_QUARTER: return "near_quarter";
             TRIM_NO_RESPONSE:  return "no_response";
+            TRIM_PERIODIC:     return "periodic";
             default:           return "unknown";
         endcase
     endfunction
@@ -55,6 +57,7 @@ module trim_search
     localparam real PI            = 3.14159265358979323846;
     localparam int  SAMPLES       = 16384;
     localparam int  PAIRS         = SAMPLES / 2;
+    localparam int  HALF          = PAIRS / 2;
     localparam int  TONE_BIN      = 4087;
     localparam real RATE_HZ       = 20.0e6;
     localparam real LEVEL_DB      = 3.0;
@@ -75,6 +78,15 @@ module trim_search
     // trim path not at all.
     localparam real STEP_PS       = 2.9;
     localparam real RESPONSE_MIN  = 0.25;
+
+    // A tone whose sampled phases repeat within the block, such as one at
+    // a round frequency, leaves a quantisation error that does not average
+    // out of F, and the zero it gives can sit several steps off. The tone is
+    // measured, quantised ideally at 16 phases and offsets, and refused where
+    // F reads 2 ps or more on one of them. The programmed tone reads below
+    // 0.8 ps and tones 60 ppm off it below 1.6 ps at every corner.
+    localparam int  TRIALS        = 16;
+    localparam real PERIODIC_PS   = 2.0;
 
     // four-term Blackman-Harris
     localparam real WINDOW_A0     = 0.35875;
@@ -104,6 +116,11 @@ module trim_search
     real     residual_ps;
     real     weight [PAIRS];
     real     weight_sum;
+    real     half_weight [HALF];
+    real     tone_cycles;
+    real     periodic_ps;
+    real     trial1 [PAIRS];
+    real     trial2 [PAIRS];
 
     logic [5:0] code_now = 6'd32;
     int         discard  = 0;
@@ -117,15 +134,18 @@ module trim_search
     // Pair window
     // ------------------------------------------------------------------------
 
+    function automatic real window_at(input real x);
+        return WINDOW_A0 - WINDOW_A1 * $cos(x) + WINDOW_A2 * $cos(2.0 * x) - WINDOW_A3 * $cos(3.0 * x);
+    endfunction
+
     initial begin
-        real x;
         weight_sum = 0.0;
         for (int k = 0; k < PAIRS; k++) begin
-            x = 2.0 * PI * k / PAIRS;
-            weight[k] = WINDOW_A0 - WINDOW_A1 * $cos(x) + WINDOW_A2 * $cos(2.0 * x)
-                        - WINDOW_A3 * $cos(3.0 * x);
+            weight[k] = window_at(2.0 * PI * k / PAIRS);
             weight_sum += weight[k];
         end
+        for (int k = 0; k < HALF; k++)
+            half_weight[k] = window_at(2.0 * PI * k / HALF);
     end
 
     // ------------------------------------------------------------------------
@@ -219,33 +239,55 @@ module trim_search
     // sin(w skew), so F is negative when channel 2 samples late. The tone
     // frequency comes from the lag-one correlation, cos(w Ts), and beats
     // counts the cycles a block between the tone and fs/4, positive below.
-    task automatic figures();
-        real sum1, sum2, power1, power2, lag_sum, f_sum;
+    // The sums run on the captured block or on the ideally quantised trial.
+    task automatic block_sums(input bit trial, output real mean_a, output real mean_b,
+                              output real power_a, output real power_b,
+                              output real lag_sum, output real f_sum);
+        real sum_a, sum_b;
         real a, b, a_next, w;
 
-        sum1 = 0.0;
-        sum2 = 0.0;
+        sum_a = 0.0;
+        sum_b = 0.0;
         for (int k = 0; k < PAIRS; k++) begin
-            sum1 += weight[k] * first[k];
-            sum2 += weight[k] * second[k];
+            sum_a += weight[k] * (trial ? trial1[k] : first[k]);
+            sum_b += weight[k] * (trial ? trial2[k] : second[k]);
         end
-        mean1 = sum1 / weight_sum;
-        mean2 = sum2 / weight_sum;
+        mean_a = sum_a / weight_sum;
+        mean_b = sum_b / weight_sum;
 
-        power1 = 0.0;
-        power2 = 0.0;
+        power_a = 0.0;
+        power_b = 0.0;
         lag_sum = 0.0;
         f_sum = 0.0;
         for (int k = 0; k < PAIRS; k++) begin
             w = weight[k];
-            a = first[k] - mean1;
-            b = second[k] - mean2;
-            a_next = first[(k + 1) % PAIRS] - mean1;
-            power1 += w * a * a;
-            power2 += w * b * b;
+            if (trial) begin
+                a = trial1[k] - mean_a;
+                b = trial2[k] - mean_b;
+                a_next = trial1[(k + 1) % PAIRS] - mean_a;
+            end else begin
+                a = first[k] - mean_a;
+                b = second[k] - mean_b;
+                a_next = first[(k + 1) % PAIRS] - mean_a;
+            end
+            power_a += w * a * a;
+            power_b += w * b * b;
             lag_sum += w * (a + a_next) * b;
             f_sum += w * (a - a_next) * b;
         end
+    endtask
+
+    function automatic real skew_from(input real f, input real rms_a, input real rms_b,
+                                      input real radians);
+        if (rms_a > 0.0 && rms_b > 0.0 && radians > 0.0 && radians < PI)
+            return -f / (2.0 * rms_a * rms_b * $sin(radians) * radians * RATE_HZ * 1.0e-12);
+        return 0.0;
+    endfunction
+
+    task automatic figures();
+        real power1, power2, lag_sum, f_sum;
+
+        block_sums(1'b0, mean1, mean2, power1, power2, lag_sum, f_sum);
         rms1 = $sqrt(power1 / weight_sum);
         rms2 = $sqrt(power2 / weight_sum);
         lag_one = (power1 + power2 > 0.0) ? lag_sum / (power1 + power2) : 0.0;
@@ -256,9 +298,7 @@ module trim_search
         tone_rad = $acos(lag_one);
         beats = SAMPLES / (2.0 * PI) * $asin(lag_one);
         f_value = f_sum / weight_sum;
-        skew_ps = (rms1 > 0.0 && rms2 > 0.0 && tone_rad > 0.0 && tone_rad < PI)
-                  ? -f_value / (2.0 * rms1 * rms2 * $sin(tone_rad) * tone_rad * RATE_HZ * 1.0e-12)
-                  : 0.0;
+        skew_ps = skew_from(f_value, rms1, rms2, tone_rad);
     endtask
 
     // change of F that a move of the given number of nominal steps makes on
@@ -280,36 +320,119 @@ module trim_search
     // Tone check
     // ------------------------------------------------------------------------
 
-    function automatic trim_status_t tone_status(input real amplitude_codes);
+    // Channel 1's phase advance between the two halves of the block refines
+    // the lag-one frequency to about 1e-9 cycles a pair. The lag-one value is
+    // within 1e-6 of it, well inside the 1.2e-4 where the advance would wrap.
+    task automatic measure_cycles();
+        real re1, im1, re2, im2, a, phase;
+
+        tone_cycles = tone_rad / PI;
+        repeat (2) begin
+            re1 = 0.0;
+            im1 = 0.0;
+            re2 = 0.0;
+            im2 = 0.0;
+            for (int k = 0; k < HALF; k++) begin
+                a = half_weight[k] * (first[k] - mean1);
+                phase = 2.0 * PI * cycle_fraction(tone_cycles * k);
+                re1 += a * $cos(phase);
+                im1 -= a * $sin(phase);
+                a = half_weight[k] * (first[k + HALF] - mean1);
+                phase = 2.0 * PI * cycle_fraction(tone_cycles * (k + HALF));
+                re2 += a * $cos(phase);
+                im2 -= a * $sin(phase);
+            end
+            tone_cycles += $atan2(im2 * re1 - re2 * im1, re2 * re1 + im2 * im1) / (2.0 * PI * HALF);
+        end
+    endtask
+
+    function automatic real cycle_fraction(input real cycles);
+        return cycles - $floor(cycles);
+    endfunction
+
+    function automatic real ideal_code(input real held);
+        if (held < 0.0)
+            return 0.0;
+        if (held >= 1023.0)
+            return 1023.0;
+        return $floor(held);
+    endfunction
+
+    // Each trial takes its own phase and its own offset of each channel
+    // within one LSB, from the fractional parts of multiples of three
+    // irrational numbers, so the codes differ from trial to trial. A code
+    // truncates, so the held level sits half an LSB above the code mean.
+    task automatic quantisation_check();
+        real amplitude1, amplitude2, phase, shift1, shift2, ramp;
+        real mean_a, mean_b, power_a, power_b, lag_sum, f_sum, skew;
+
+        measure_cycles();
+        amplitude1 = $sqrt(2.0) * rms1;
+        amplitude2 = $sqrt(2.0) * rms2;
+        periodic_ps = 0.0;
+        for (int trial = 0; trial < TRIALS; trial++) begin
+            phase = 2.0 * PI * cycle_fraction(trial * 0.6180339887498949);
+            shift1 = cycle_fraction(trial * 0.4142135623730950) - 0.5;
+            shift2 = cycle_fraction(trial * 0.7320508075688772) - 0.5;
+            for (int k = 0; k < PAIRS; k++) begin
+                ramp = 2.0 * PI * cycle_fraction(tone_cycles * k) + phase;
+                trial1[k] = ideal_code(mean1 + 0.5 + shift1 + amplitude1 * $sin(ramp));
+
+                // channel 2 half a pair later
+                ramp = 2.0 * PI * cycle_fraction(tone_cycles * (k + 0.5)) + phase;
+                trial2[k] = ideal_code(mean2 + 0.5 + shift2 + amplitude2 * $sin(ramp));
+            end
+            block_sums(1'b1, mean_a, mean_b, power_a, power_b, lag_sum, f_sum);
+            skew = skew_from(f_sum / weight_sum, $sqrt(power_a / weight_sum),
+                             $sqrt(power_b / weight_sum), tone_rad);
+            if (skew * skew > periodic_ps * periodic_ps)
+                periodic_ps = skew < 0.0 ? -skew : skew;
+        end
+    endtask
+
+    task automatic tone_status(input real amplitude_codes, output trim_status_t status);
         real tone_rms, level1_db, level2_db, centre;
         tone_rms = amplitude_codes / $sqrt(2.0);
         centre = 511.5;
+        periodic_ps = 0.0;
 
         if (rms1 < NO_TONE_RATIO * tone_rms || rms2 < NO_TONE_RATIO * tone_rms) begin
             if ((mean1 - centre) ** 2 > (NO_TONE_RATIO * amplitude_codes) ** 2
                 || (mean2 - centre) ** 2 > (NO_TONE_RATIO * amplitude_codes) ** 2)
-                return TRIM_DC;
-            return TRIM_NO_TONE;
+                status = TRIM_DC;
+            else
+                status = TRIM_NO_TONE;
+            return;
         end
 
-        if (lag_one > $cos(TONE_STEP_RAD) + LAG_WINDOW)
-            return TRIM_DC;
-        if (lag_one < $cos(TONE_STEP_RAD) - LAG_WINDOW)
-            return TRIM_NEAR_NYQUIST;
+        if (lag_one > $cos(TONE_STEP_RAD) + LAG_WINDOW) begin
+            status = TRIM_DC;
+            return;
+        end
+        if (lag_one < $cos(TONE_STEP_RAD) - LAG_WINDOW) begin
+            status = TRIM_NEAR_NYQUIST;
+            return;
+        end
 
         // Near fs/4 the product term at twice the tone beats slowly enough to
         // pass the window. At fs/4 itself each channel is at its own Nyquist
         // and F no longer follows the skew.
-        if (beats < BEATS_MIN && beats > -BEATS_MIN)
-            return TRIM_NEAR_QUARTER;
+        if (beats < BEATS_MIN && beats > -BEATS_MIN) begin
+            status = TRIM_NEAR_QUARTER;
+            return;
+        end
 
         level1_db = 20.0 * $log10(rms1 / tone_rms);
         level2_db = 20.0 * $log10(rms2 / tone_rms);
         if (level1_db > LEVEL_DB || level1_db < -LEVEL_DB
-            || level2_db > LEVEL_DB || level2_db < -LEVEL_DB)
-            return TRIM_TONE_LEVEL;
-        return TRIM_OK;
-    endfunction
+            || level2_db > LEVEL_DB || level2_db < -LEVEL_DB) begin
+            status = TRIM_TONE_LEVEL;
+            return;
+        end
+
+        quantisation_check();
+        status = (periodic_ps >= PERIODIC_PS) ? TRIM_PERIODIC : TRIM_OK;
+    endtask
 
     // ------------------------------------------------------------------------
     // Search
@@ -346,7 +469,7 @@ module trim_search
             give_up(TRIM_NO_STREAM, present_code, status, code);
             return;
         end
-        status = tone_status(amplitude_codes);
+        tone_status(amplitude_codes, status);
         if (status != TRIM_OK)
             return;
 

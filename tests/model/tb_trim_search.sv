@@ -395,7 +395,7 @@ module tb_trim_search;
             start_record();
             if (accepted) begin
                 measure(6'd40, f_value, estimate);
-                status = routine.tone_status(amplitude_codes);
+                routine.tone_status(amplitude_codes, status);
                 code = trim;
             end else
                 routine.search(amplitude_codes, 6'd40, status, code);
@@ -468,7 +468,7 @@ module tb_trim_search;
             model.bench_skew_ps = 6.0 - model.tau2_ps(6'd32);
             start_record();
             measure(6'd32, f_value, estimate);
-            status = routine.tone_status(amplitude_codes);
+            routine.tone_status(amplitude_codes, status);
             estimate = routine.skew_ps;
             figures_on_held();
             bias = routine.skew_ps - 6.0;
@@ -515,9 +515,9 @@ module tb_trim_search;
                 passed = left <= RESIDUAL_PS && left >= -RESIDUAL_PS;
             else
                 passed = status != TRIM_OUT_OF_RANGE && code == 6'd32 && trim == 6'd32;
-            report(passed, $sformatf("%s_phase_%0d status %s, code %0d, register %0d, start phase %.5f rad, skew left %.3f ps, estimate %.3f ps",
+            report(passed, $sformatf("%s_phase_%0d status %s, code %0d, register %0d, start phase %.5f rad, skew left %.3f ps, estimate %.3f ps, quantisation check %.3f ps",
                                      label, k, status_name(status), code, trim, phase, left,
-                                     routine.residual_ps));
+                                     routine.residual_ps, routine.periodic_ps));
         end
     endtask
 

@@ -54,7 +54,8 @@ switch's hold-mode feedthrough (about 14.5 fF) into common mode. The
 real-number model in `model/` gives each channel a gain, an offset, a noise
 and a sampling instant taken from block runs at the same corner, and the
 production trim routine in `model/trim_search.sv` runs against it with a
-windowed correlation that refuses tones within 8 beat cycles of fs/4.
+windowed correlation that refuses tones within 8 beat cycles of fs/4 and
+tones whose codes repeat within a block.
 
 ## 2 Results
 
