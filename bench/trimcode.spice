@@ -4,40 +4,32 @@
 
 * Benches that drive the trim DAC alone set a six-bit code, as the trim
 * register is loaded. The SAR logic registers the code as one-hot lines, low
-* when selected; this stands in for it. Each bit is read once as a fraction
-* of vh, x0 to x5, and each line is vh times one minus the product of the
-* three fractions it decodes, so the lines are exact at the rails and follow
-* a bit edge without a step.
+* when selected; this stands in for it. Each line is vh times one minus the
+* product of the bits it decodes, each bit read as a fraction of vh, so the
+* lines are exact at the rails and follow a bit edge without a step.
 
 .subckt trimcode b0 b1 b2 b3 b4 b5
 + cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7
 + rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vh
 
-bx0 x0 0 v = min(max(v(b0)/v(vh), 0), 1)
-bx1 x1 0 v = min(max(v(b1)/v(vh), 0), 1)
-bx2 x2 0 v = min(max(v(b2)/v(vh), 0), 1)
-bx3 x3 0 v = min(max(v(b3)/v(vh), 0), 1)
-bx4 x4 0 v = min(max(v(b4)/v(vh), 0), 1)
-bx5 x5 0 v = min(max(v(b5)/v(vh), 0), 1)
-
 * column lines from bits 0 to 2
-bcb0 cb0 0 v = v(vh) * (1 - (1 - v(x0)) * (1 - v(x1)) * (1 - v(x2)))
-bcb1 cb1 0 v = v(vh) * (1 - v(x0) * (1 - v(x1)) * (1 - v(x2)))
-bcb2 cb2 0 v = v(vh) * (1 - (1 - v(x0)) * v(x1) * (1 - v(x2)))
-bcb3 cb3 0 v = v(vh) * (1 - v(x0) * v(x1) * (1 - v(x2)))
-bcb4 cb4 0 v = v(vh) * (1 - (1 - v(x0)) * (1 - v(x1)) * v(x2))
-bcb5 cb5 0 v = v(vh) * (1 - v(x0) * (1 - v(x1)) * v(x2))
-bcb6 cb6 0 v = v(vh) * (1 - (1 - v(x0)) * v(x1) * v(x2))
-bcb7 cb7 0 v = v(vh) * (1 - v(x0) * v(x1) * v(x2))
+bcb0 cb0 0 v = v(vh) * (1 - (1 - min(max(v(b0)/v(vh), 0), 1)) * (1 - min(max(v(b1)/v(vh), 0), 1)) * (1 - min(max(v(b2)/v(vh), 0), 1)))
+bcb1 cb1 0 v = v(vh) * (1 - min(max(v(b0)/v(vh), 0), 1) * (1 - min(max(v(b1)/v(vh), 0), 1)) * (1 - min(max(v(b2)/v(vh), 0), 1)))
+bcb2 cb2 0 v = v(vh) * (1 - (1 - min(max(v(b0)/v(vh), 0), 1)) * min(max(v(b1)/v(vh), 0), 1) * (1 - min(max(v(b2)/v(vh), 0), 1)))
+bcb3 cb3 0 v = v(vh) * (1 - min(max(v(b0)/v(vh), 0), 1) * min(max(v(b1)/v(vh), 0), 1) * (1 - min(max(v(b2)/v(vh), 0), 1)))
+bcb4 cb4 0 v = v(vh) * (1 - (1 - min(max(v(b0)/v(vh), 0), 1)) * (1 - min(max(v(b1)/v(vh), 0), 1)) * min(max(v(b2)/v(vh), 0), 1))
+bcb5 cb5 0 v = v(vh) * (1 - min(max(v(b0)/v(vh), 0), 1) * (1 - min(max(v(b1)/v(vh), 0), 1)) * min(max(v(b2)/v(vh), 0), 1))
+bcb6 cb6 0 v = v(vh) * (1 - (1 - min(max(v(b0)/v(vh), 0), 1)) * min(max(v(b1)/v(vh), 0), 1) * min(max(v(b2)/v(vh), 0), 1))
+bcb7 cb7 0 v = v(vh) * (1 - min(max(v(b0)/v(vh), 0), 1) * min(max(v(b1)/v(vh), 0), 1) * min(max(v(b2)/v(vh), 0), 1))
 
 * row lines from bits 3 to 5
-brb0 rb0 0 v = v(vh) * (1 - (1 - v(x3)) * (1 - v(x4)) * (1 - v(x5)))
-brb1 rb1 0 v = v(vh) * (1 - v(x3) * (1 - v(x4)) * (1 - v(x5)))
-brb2 rb2 0 v = v(vh) * (1 - (1 - v(x3)) * v(x4) * (1 - v(x5)))
-brb3 rb3 0 v = v(vh) * (1 - v(x3) * v(x4) * (1 - v(x5)))
-brb4 rb4 0 v = v(vh) * (1 - (1 - v(x3)) * (1 - v(x4)) * v(x5))
-brb5 rb5 0 v = v(vh) * (1 - v(x3) * (1 - v(x4)) * v(x5))
-brb6 rb6 0 v = v(vh) * (1 - (1 - v(x3)) * v(x4) * v(x5))
-brb7 rb7 0 v = v(vh) * (1 - v(x3) * v(x4) * v(x5))
+brb0 rb0 0 v = v(vh) * (1 - (1 - min(max(v(b3)/v(vh), 0), 1)) * (1 - min(max(v(b4)/v(vh), 0), 1)) * (1 - min(max(v(b5)/v(vh), 0), 1)))
+brb1 rb1 0 v = v(vh) * (1 - min(max(v(b3)/v(vh), 0), 1) * (1 - min(max(v(b4)/v(vh), 0), 1)) * (1 - min(max(v(b5)/v(vh), 0), 1)))
+brb2 rb2 0 v = v(vh) * (1 - (1 - min(max(v(b3)/v(vh), 0), 1)) * min(max(v(b4)/v(vh), 0), 1) * (1 - min(max(v(b5)/v(vh), 0), 1)))
+brb3 rb3 0 v = v(vh) * (1 - min(max(v(b3)/v(vh), 0), 1) * min(max(v(b4)/v(vh), 0), 1) * (1 - min(max(v(b5)/v(vh), 0), 1)))
+brb4 rb4 0 v = v(vh) * (1 - (1 - min(max(v(b3)/v(vh), 0), 1)) * (1 - min(max(v(b4)/v(vh), 0), 1)) * min(max(v(b5)/v(vh), 0), 1))
+brb5 rb5 0 v = v(vh) * (1 - min(max(v(b3)/v(vh), 0), 1) * (1 - min(max(v(b4)/v(vh), 0), 1)) * min(max(v(b5)/v(vh), 0), 1))
+brb6 rb6 0 v = v(vh) * (1 - (1 - min(max(v(b3)/v(vh), 0), 1)) * min(max(v(b4)/v(vh), 0), 1) * min(max(v(b5)/v(vh), 0), 1))
+brb7 rb7 0 v = v(vh) * (1 - min(max(v(b3)/v(vh), 0), 1) * min(max(v(b4)/v(vh), 0), 1) * min(max(v(b5)/v(vh), 0), 1))
 
 .ends trimcode

@@ -1019,3 +1019,15 @@ parameters), and the tones 60 and 240 ppm off it and at 8.25 beat cycles at
 most 1.60 ps (1.66 ps). A refused tone costs one block and the check, about 3 s of
 Icarus time, and a search that passes the check about 1.5 s more than
 before. make routine lists no miss after the fix.
+
+12.15 A clamp node per code bit slowed every trim operating point
+------------------------------------------------------------------
+
+bench/trimcode.spice once read each code bit through its own behavioural
+source (nodes x0 to x5, each a clamped fraction of vh) and formed the row
+and column lines from those nodes. The figures were unchanged, but the
+operating point of every trim bench run then took much longer: one skew
+seed at tt took 72 CPU-seconds alone against 14 with the clamps written into
+each line's expression, with the same residuals within 2e-5 ps. In the CI
+run of that form the skew bench took 49.1 CPU-minutes against 10.2 and the
+whole run 235.1 CPU-minutes. The clamps are again written into each line.
