@@ -119,8 +119,8 @@ The characteristics are those of the sign-off run of this release
 ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C),
 with the trim bench also at -40 C and 85 C at each corner. Extracted means
 that the sampler is simulated from its Magic extraction and the other blocks
-from their schematics with junction areas and estimated wire loads. Model
-means the real-number model with the parameters that the model bench took
+from their schematics with junction areas and estimated wire loads, apart
+from the synthesised logic of the power bench (power row). Model means the real-number model with the parameters that the model bench took
 from block runs at that corner. They are given in the following table, with
 the corner or point of each extreme.
 
@@ -165,7 +165,8 @@ the corner or point of each extreme.
      - dB
      - extracted, make full256
    * - Power, all supplies and vref
-     - logic as the kit's transistors
+     - logic as the kit's schematic cell netlists, without junction or
+       wiring capacitance, so the logic's share is a low estimate
      -
      - 0.888
      -

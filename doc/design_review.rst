@@ -384,3 +384,9 @@ given in the following table.
      - F on the measured tone quantised ideally at 16 phases; refused
        (periodic) from 2 ps.
      - Routine case round_4900khz (make routine).
+   * - 28
+     - The power bench's logic is the kit's schematic cell netlists, without
+       junction or wiring capacitance.
+     - low
+     - The power rows call the logic's share a low estimate, against 2 mW.
+     - Not covered by a bench.

@@ -64,7 +64,8 @@ test` runs it, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and
 ff_hot (1.9 V, 85 C, low R and C), with the trim rows also at -40 C and 85 C
 at each corner. "Extracted" means that the sampler is simulated from its
 Magic extraction (capacitance only) and the other blocks from their
-schematics, with junction areas and estimated wire loads. "Model" means the
+schematics, with junction areas and estimated wire loads, apart from the
+synthesised logic of the power bench (power row). "Model" means the
 real-number model with the parameters of the model bench at that corner.
 The figures are those of the sign-off run in a clean clone of this release,
 given in the following table.
@@ -72,7 +73,7 @@ given in the following table.
 | Row | Limit | Typical | Worst of the corners | View | Run |
 |---|---|---|---|---|---|
 | SNDR, 64-sample coherent sine at 31/64 fs, -1 dBFS | 55 dB (tt), 52 dB | 56.59 dB | 56.05 dB (ff_hot) | extracted | sign-off, bench full |
-| Power, all supplies and vref | at most 2 mW | 0.888 mW | tt only | extracted, logic as the kit's transistor netlists | sign-off, bench power |
+| Power, all supplies and vref | at most 2 mW | 0.888 mW | tt only | extracted, logic as the kit's schematic cell netlists, without junction or wiring capacitance, so the logic's share is a low estimate | sign-off, bench power |
 | Comparator offset sigma, 30 seeds | at most 4 mV | 2.77 mV | tt only | schematic mismatch | sign-off, bench comp |
 | Channel gain mismatch, 30 seeds | at most 0.15% | 0.049%, worst seed | tt only | extracted, schematic mismatch | sign-off, bench gain |
 | Trim span, codes 0 to 63 | -60 and +60 ps | -83.2 to +81.8 ps | -67.5 to +65.8 ps (ff_hot, -40 C) | extracted | sign-off, bench trim |
