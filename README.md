@@ -123,43 +123,42 @@ the figures of each block are in the datasheet.
 
 ### 2.1 Run time
 
-Two CI runs of this release in clean clones (8 cores, empty HOME, `.ci/run`
-under `/usr/bin/time`, `signoff run -j 4`, the second on a commit that
-changed only text and blank lines) took 57.0 and 58.9 minutes of wall time
-and 181.8 and 179.6 CPU-minutes (user plus system), against the plan's 180
-CPU-minutes and the 30-minute aim; this stands open in `signoff/pending`.
-Their figures were the same. The CPU time of each bench, summed over its
-runs from a sample of every process every 2 s (175.0 and 172.7 of the
-minutes; the short processes are not all in it), is given below with that of
-the two CI runs of the release before, at `-j 6`.
+The CI run of this release in a clean clone (8 cores, empty HOME, `.ci/run`
+under `/usr/bin/time`, `signoff run -j 4`) took 21.2 minutes of wall time
+and 64.8 CPU-minutes (user plus system), within the plan's 180 CPU-minutes
+and the 30-minute aim. Two earlier CI runs of the same benches, before the
+routine's periodic check, on the same kind of machine under another load,
+took 57.0 and 58.9 minutes and 181.8 and 179.6 CPU-minutes with the same
+figures, so the budget stays open in `signoff/pending` until it holds with
+margin on a loaded host. The CPU time of each bench, summed over its runs
+from a sample of every process every second (60.9 of the 64.8 minutes; the
+short processes are not all in it), is given below with that of the two
+earlier runs.
 
-| Bench | Runs | CPU-minutes | second run | release before |
-|---|---|---|---|---|
-| full | 3 corners | 34.4 | 32.8 | 59.1, 51.2 |
-| trim | 9 points | 33.8 | 37.8 | 59.7, 55.5 |
-| gain | 30 seeds | 30.7 | 24.7 | 51.7, 54.9 |
-| model and its trim-buffer fault | 3 corners each | 26.9 | 29.5 | 44.6, 36.1 |
-| skew | 30 seeds | 10.2 | 8.9 | 19.4, 13.7 |
-| power | tt | 9.1 | 9.1 | 12.4, 11.3 |
-| comp | 30 seeds | 6.7 | 5.9 | 6.8, 8.5 |
-| fvf | 3 corners | 6.4 | 5.0 | 12.2, 12.5 |
-| sampler, both configurations | 3 corners each | 4.9 | 5.9 | 10.1, 6.6 |
-| flow | slow and fast Liberty | 4.0 | 4.5 | |
-| routine cases, RTL benches | | 3.1 | 3.3 | |
-| startup, trimdc, logic, tap-mux and logic faults | | 1.8 | 1.7 | 2.5, 2.4 |
+| Bench | Runs | CPU-minutes | earlier runs |
+|---|---|---|---|
+| full | 3 corners | 9.0 | 34.4, 32.8 |
+| trim | 9 points | 11.0 | 33.8, 37.8 |
+| gain | 30 seeds | 9.4 | 30.7, 24.7 |
+| model and its trim-buffer fault | 3 corners each | 10.0 | 26.9, 29.5 |
+| skew | 30 seeds | 4.4 | 10.2, 8.9 |
+| power | tt | 4.2 | 9.1, 9.1 |
+| comp | 30 seeds | 2.9 | 6.7, 5.9 |
+| fvf | 3 corners | 1.9 | 6.4, 5.0 |
+| sampler, both configurations | 3 corners each | 2.0 | 4.9, 5.9 |
+| flow | slow and fast Liberty | 1.8 | 4.0, 4.5 |
+| routine cases, RTL benches | | 2.2 | 3.1, 3.3 |
+| startup, trimdc, logic, tap-mux and logic faults | | 0.6 | 1.8, 1.7 |
 
-The tap mux is now a one-hot row and column mux of 74 devices in place of
-the six-level tree of 150, which had taken a quarter of every run that holds
-the trim DAC, and sign-off runs four simulations at once instead of six
-(doc/failures.rst 12.12). The CPU time of a run moves with the machine's
-load: one gain seed run alone took 42 CPU-seconds at one hour and 69 at
-another, and within the same few minutes 42 alone, 57 to 59 each with three
-at once and 69 to 70 each with four. Sign-off runs
-the trim bench at nine points, of which two repeat a corner's own
-temperature (ss_cold at -40 C, ff_hot at 85 C), about 7.5 CPU-minutes. The
-wall time is the spec check (39.6 and 38.6 minutes), whose longest single
-runs are the full bench's corners and the power bench, then the planted
-faults (12.3 and 14.3 minutes), where the model bench's three corners run
+The CPU time of a run moves with the machine's load: one gain seed run
+alone took 42 CPU-seconds at one hour and 69 at another in the earlier
+runs' setting, and within the same few minutes 42 alone, 57 to 59 each with
+three at once and 69 to 70 each with four; in this run the 30 gain seeds
+took 19 CPU-seconds each on average. Sign-off runs the trim bench at nine
+points, of which two repeat a corner's own temperature (ss_cold at -40 C,
+ff_hot at 85 C). The wall time is the spec check (13.5 minutes), whose
+longest single runs are the full bench's corners and the power bench, then
+the planted faults (5.1 minutes), where the model bench's three corners run
 one after another on one core.
 
 ## 3 Commands
