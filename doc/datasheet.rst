@@ -120,8 +120,9 @@ ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C),
 with the trim bench also at -40 C and 85 C at each corner. Extracted means
 that the sampler is simulated from its Magic extraction and the other blocks
 from their schematics with junction areas and estimated wire loads, apart
-from the synthesised logic of the power bench (power row). Model means the real-number model with the parameters that the model bench took
-from block runs at that corner. They are given in the following table, with
+from the synthesised logic of the power bench (power row). Model means the
+real-number model with the parameters that the model bench took from block
+runs at that corner. They are given in the following table, with
 the corner or point of each extreme.
 
 .. list-table::

@@ -126,8 +126,8 @@ the figures of each block are in the datasheet.
 The CI run of this release in a clean clone (8 cores, empty HOME, `.ci/run`
 under `/usr/bin/time`, `signoff run -j 4`) took 21.2 minutes of wall time
 and 64.8 CPU-minutes (user plus system), within the plan's 180 CPU-minutes
-and the 30-minute aim. Two earlier CI runs of the same benches, before the
-routine's periodic check, on the same kind of machine under another load,
+and the 30-minute aim. Two earlier CI runs, of the benches as they stood
+before the routine's periodic check, on another machine of the same kind,
 took 57.0 and 58.9 minutes and 181.8 and 179.6 CPU-minutes with the same
 figures, so the budget stays open in `signoff/pending` until it holds with
 margin on a loaded host. The CPU time of each bench, summed over its runs
@@ -147,8 +147,7 @@ earlier runs.
 | fvf | 3 corners | 1.9 | 6.4, 5.0 |
 | sampler, both configurations | 3 corners each | 2.0 | 4.9, 5.9 |
 | flow | slow and fast Liberty | 1.8 | 4.0, 4.5 |
-| routine cases, RTL benches | | 2.2 | 3.1, 3.3 |
-| startup, trimdc, logic, tap-mux and logic faults | | 0.6 | 1.8, 1.7 |
+| routine cases, RTL and logic benches, startup, trimdc, tap-mux and logic faults | | 2.8 | 4.9, 5.0 |
 
 The CPU time of a run moves with the machine's load: one gain seed run
 alone took 42 CPU-seconds at one hour and 69 at another in the earlier
