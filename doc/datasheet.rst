@@ -533,9 +533,12 @@ The routine's cases (make routine, on the model) cover tones at 2.25, 2.75
 and 8.25 beat cycles a block at four start phases each, a tone at exactly
 fs/4 and a folded tone at four phases each, tones 60 ppm off the
 programmed bin on either side, and a 4.900 MHz tone at 16 start phases over
-one 2 pi/200 step with a bench skew of +50 ps, where the routine must either
-refuse the tone or leave the model within 6 ps. All 67 cases pass in the run
-of this release.
+one 2 pi/200 step, at -1 dBFS with a bench skew of +50 ps and at +1.9 dBFS
+with +50 and -50 ps, where the routine must either refuse the tone or leave
+the model within 6 ps. In the run of this release 92 cases pass and 7 miss:
+the 4.900 MHz tone at +1.9 dBFS, whose codes clip, was taken at every phase
+and left -7.0 ps at 5 of the 16 phases at +50 ps and -8.0 ps at 2 of the 16
+at -50 ps (make routine, on tests/cases/model_linear.txt).
 
 The routine was run on the model at every corner by the model bench, and
 the code it chose was then simulated on the transistor trim path with the

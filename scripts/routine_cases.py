@@ -38,6 +38,7 @@ CASES = {
     "aliased_phases": 4,
     "off_bin_60ppm": 4,
     "round_4900khz": 16,
+    "round_4900khz_loud": 32,
     "no_stream": 1,
     "out_of_range_late": 1,
     "out_of_range_early": 1,

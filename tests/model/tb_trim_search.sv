@@ -496,9 +496,11 @@ module tb_trim_search;
     // A tone at p/q of the rate gives codes that repeat every q samples, so
     // its quantisation error does not average over a block. Sixteen start
     // phases are spread over one step of 2 pi/q, where the sampled phases
-    // fall. Each search starts at code 32 with a bench skew of +50 ps, and an
-    // accepted tone must leave the model within the residual limit.
-    task automatic round_tone(input string label, input real frequency_hz, input int period);
+    // fall. Each search starts at code 32 with the given bench skew, and an
+    // accepted tone must leave the model within the residual limit. Above
+    // 0 dBFS the codes clip; the routine is still told the programmed level.
+    task automatic round_tone(input string label, input real frequency_hz, input int period,
+                              input real level_dbfs, input real skew);
         trim_status_t status;
         logic [5:0]   code;
         real          phase, left;
@@ -506,8 +508,9 @@ module tb_trim_search;
 
         for (int k = 0; k < 16; k++) begin
             phase = 2.0 * PI * k / (16.0 * period);
-            tone(frequency_hz, phase);
-            model.bench_skew_ps = 50.0;
+            model.set_tone(512.0 * 10.0 ** (level_dbfs / 20.0) / model.gain_lsb_per_v,
+                           frequency_hz, phase, 0.0);
+            model.bench_skew_ps = skew;
             routine.write_code(6'd32);
             routine.search(amplitude_codes, 6'd32, status, code);
             left = shift_ps(trim);
@@ -593,7 +596,11 @@ module tb_trim_search;
         else if (case_name == "quarter_rate")        quarter_rate();
         else if (case_name == "aliased_phases")      aliased_phases();
         else if (case_name == "off_bin_60ppm")       off_bin_60ppm();
-        else if (case_name == "round_4900khz")       round_tone("round_4900khz", 4.9e6, 200);
+        else if (case_name == "round_4900khz")       round_tone("round_4900khz", 4.9e6, 200, -1.0, 50.0);
+        else if (case_name == "round_4900khz_loud") begin
+            round_tone("round_4900khz_loud_late", 4.9e6, 200, 1.9, 50.0);
+            round_tone("round_4900khz_loud_early", 4.9e6, 200, 1.9, -50.0);
+        end
         else if (case_name == "no_stream")           no_stream();
         else if (case_name == "out_of_range_late")   out_of_range(150.0);
         else if (case_name == "out_of_range_early")  out_of_range(-150.0);
