@@ -432,14 +432,24 @@ frequency is the usual case. At 4.900 MHz, which is 49/200 of the rate, both
 channels' codes repeat every 200 samples, and the zero of F can then sit
 several trim steps from the skew's zero, by an amount that depends on the
 tone's phase against the clock. The routine therefore measures the tone's
-frequency to about 1e-9 cycles a pair from channel 1's phase advance between
-the two halves of the block. It quantises the measured tone with an ideal
-10-bit quantiser at 16 phases, each with its own offset of each channel
-within one LSB, and forms F on each trial. A tone for which one trial reads
-a skew of 2 ps or more is refused. The programmed tone reads below 0.8 ps on
-the model at every corner, and most round frequencies in the window are
-refused. The tones taken are
-given in the following table.
+frequency closely enough that the repeat shows, in two steps. The lag-one
+correlation weighs every component of the codes by its power, so on a tone
+that clips the folded harmonics pull it; on an ideally quantised clipped
+sine whose RMS passes the level check the pull reaches 29.5 bins of the
+block (a bin is 1/8192 cycle a pair), and about 2 beat cycles near fs/4.
+The routine first takes the peak of channel 1's windowed spectrum within 40
+bins of the lag-one value, on a grid of 4 bins and then of 1, on the
+lag-one value's side of fs/4, where channel 1 alone would see the tone's
+image. Channel 1's phase advance between the two halves of the block, which
+corrects up to one bin, then refines it; on the model it came within 1.3e-8
+cycles a pair of the tone on every block that reached this check, at levels
+from -4 to +6.5 dBFS (failure note 12.16). The routine quantises the
+measured tone with an ideal 10-bit quantiser at 16 phases, each with its own
+offset of each channel within one LSB, and forms F on each trial. A tone for
+which one trial reads a skew of 2 ps or more is refused. The programmed tone
+reads below 0.8 ps on the model at every corner, and most round frequencies
+in the window are refused, clipping or not. The tones taken are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -455,8 +465,9 @@ given in the following table.
      - 8 to 139
      - 8 to 121
    * - Level of each channel
-     - within 3 dB of the programmed tone
-     - within 3 dB of the programmed tone
+     - windowed RMS within 3 dB of the programmed tone; a tone that clips
+       stays inside up to about +6.5 dBFS
+     - the same
    * - Skew read on the ideally quantised tone
      - below 2 ps in each of the 16 trials
      - below 2 ps in each of the 16 trials
@@ -519,7 +530,9 @@ status values are given in the following table.
    * - 8
      - near_quarter
      - the tone is within 8 beat cycles a block of fs/4 (4.990 to
-       5.010 MHz), a tone at exactly fs/4 included
+       5.010 MHz), a tone at exactly fs/4 included, as the lag-one value
+       reads it: a tone that clips may be refused up to about 10 beat
+       cycles away
    * - 9
      - no_response
      - that ratio lies between -0.25 and +0.25
@@ -527,7 +540,8 @@ status values are given in the following table.
      - periodic
      - one of the 16 trials of the measured tone through an ideal quantiser
        reads a skew of 2 ps or more, because the tone's sampled phases
-       repeat within the block (a round frequency such as 4.900 MHz)
+       repeat within the block (a round frequency such as 4.900 MHz, at
+       any level that the level check takes)
 
 The routine's cases (make routine, on the model) cover tones at 2.25, 2.75
 and 8.25 beat cycles a block at four start phases each, a tone at exactly
@@ -535,10 +549,10 @@ fs/4 and a folded tone at four phases each, tones 60 ppm off the
 programmed bin on either side, and a 4.900 MHz tone at 16 start phases over
 one 2 pi/200 step, at -1 dBFS with a bench skew of +50 ps and at +1.9 dBFS
 with +50 and -50 ps, where the routine must either refuse the tone or leave
-the model within 6 ps. In the run of this release 92 cases pass and 7 miss:
-the 4.900 MHz tone at +1.9 dBFS, whose codes clip, was taken at every phase
-and left -7.0 ps at 5 of the 16 phases at +50 ps and -8.0 ps at 2 of the 16
-at -50 ps (make routine, on tests/cases/model_linear.txt).
+the model within 6 ps. All 99 cases pass in the run of this release (make
+routine, on tests/cases/model_linear.txt); the 4.900 MHz tone at +1.9 dBFS,
+whose codes clip, is refused as periodic at every phase, the check reading
+5.94 to 8.65 ps.
 
 The routine was run on the model at every corner by the model bench, and
 the code it chose was then simulated on the transistor trim path with the

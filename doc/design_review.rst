@@ -390,3 +390,9 @@ given in the following table.
      - low
      - The power rows call the logic's share a low estimate, against 2 mW.
      - Not covered by a bench.
+   * - 29
+     - A clipping tone's harmonics pulled the measured frequency a bin off;
+       the search ended ok 8 ps from zero.
+     - high
+     - The spectrum's peak near the lag-one value starts the refinement.
+     - Routine case round_4900khz_loud (make routine).

@@ -1031,3 +1031,54 @@ seed at tt took 72 CPU-seconds alone against 14 with the clamps written into
 each line's expression, with the same residuals within 2e-5 ps. In the CI
 run of that form the skew bench took 49.1 CPU-minutes against 10.2 and the
 whole run 235.1 CPU-minutes. The clamps are again written into each line.
+
+12.16 A clipping tone pulled the frequency measurement by a whole bin
+----------------------------------------------------------------------
+
+The routine took the 4.900 MHz tone at +1.9 dBFS, where each channel's
+windowed RMS is 2.0 dB above the programmed tone and so inside the level
+window, and reported ok with a code up to three steps off. The routine case
+round_4900khz_loud (16 start phases over one 2 pi/200 step, bench skews of
++50 and -50 ps, tests/cases/model_linear.txt) left -7.0 ps at 5 of the 16
+phases at +50 ps and -8.0 ps at 2 of the 16 at -50 ps, with the
+quantisation check reading 0.43 to 1.13 ps. Above 0 dBFS the codes clip,
+and the folded harmonics pull the lag-one correlation, which weighs every
+component by its power. The phase advance between the block's halves
+corrects at most half of 1/4096 cycle a pair, so from a start more than
+that off it settled exactly 1/4096 cycle a pair from the tone (0.490244
+against 0.490000 at 4.9 MHz). The ideal quantiser trials ran at that wrong
+frequency, whose codes do not repeat, and read under 1.1 ps. Every earlier
+case was at -1 dBFS or below, where nothing clips.
+
+On an ideally quantised clipped sine, in numpy written for the purpose and
+not kept, the pull grows with the level and with the distance from fs/4:
+1.7 bins of the block (1/8192 cycle a pair each) at 4.9 MHz and +1.9 dBFS,
+and 29.5 bins at 4.830 MHz, +6.5 dBFS and a 40 LSB offset, where the RMS of
+the clipped tone is still within 3 dB of the programmed tone, so the level
+check takes it. The routine now first takes the peak of channel 1's
+windowed spectrum within 40 bins of the lag-one value, on a grid of 4 bins
+and then of 1, on the lag-one value's side of fs/4, and refines it from
+there by the phase advance as before. The folded harmonics lie at least 16
+bins from the tone, where the window's sidelobes are below -92 dB. The
+correlation F, the search, the refusals and the periodic check are as they
+were, and the lag-one value still decides dc, near_nyquist and near_quarter.
+
+The routine was then run on the model from a temporary top, outside the
+project's benches, with tests/cases/model_linear.txt and the model bench
+parameters of tt, ss_cold and ff_hot (signoff sim of this change). The 24
+tones at multiples of 12.5 kHz in the window, at +1.9, +3.0 and +6.0 dBFS,
+4 start phases over one step of their code period and bench skews of +50
+and -50 ps, made 576 searches a parameter set. Before the fix 453 of them
+were taken on the case parameters and 442 at tt, and 41 and 32 left over 6
+ps, up to 32.0 and 31.7 ps (both at +6.0 dBFS). After it 37, 25, 8 and 6 were
+taken at the four parameter sets and left at most 2.00, 0.30, 2.36 and 2.53
+ps; all the others were refused as periodic. Of 160 tones at random
+frequencies in the window, levels from -4 to +6.5 dBFS, phases and bench
+skews between -55 and +55 ps, 144 to 146 were taken at each parameter set and
+left at most 3.76 ps; the rest were refused as periodic, and one each as
+near_quarter (8.5 beat cycles at +4.25 dBFS, which the lag-one value read
+under 8) and tone_level. On every block that reached the check the frequency
+was within 1.3e-8 cycle a pair of the tone. make routine then passes all 99
+cases, in 239.0 CPU-seconds against 334.9 with the accepted loud searches;
+every other case printed the same line as before, and search_top chose the
+same codes at tt and ss_cold at both bench skews.

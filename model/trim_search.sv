@@ -88,6 +88,16 @@ module trim_search
     localparam int  TRIALS        = 16;
     localparam real PERIODIC_PS   = 2.0;
 
+    // The lag-one value weighs every component of the codes by its power,
+    // so the folded harmonics of a tone that clips pull it: up to 29.5 bins
+    // of the block (1/8192 cycle a pair each) on an ideally quantised
+    // clipped sine that the level check takes. The phase advance between
+    // the block's halves corrects at most one bin, so the peak of channel
+    // 1's windowed spectrum is first looked for within 40 bins of it, on a
+    // grid of 4 bins and then of 1.
+    localparam int  PEAK_SPAN     = 40;
+    localparam int  PEAK_COARSE   = 4;
+
     // four-term Blackman-Harris
     localparam real WINDOW_A0     = 0.35875;
     localparam real WINDOW_A1     = 0.48829;
@@ -320,28 +330,58 @@ module trim_search
     // Tone check
     // ------------------------------------------------------------------------
 
-    // Channel 1's phase advance between the two halves of the block refines
-    // the lag-one frequency to about 1e-9 cycles a pair. The lag-one value is
-    // within 1e-6 of it, well inside the 1.2e-4 where the advance would wrap.
-    task automatic measure_cycles();
-        real re1, im1, re2, im2, a, phase;
+    // Windowed transform of channel 1 at the given cycles a pair over count
+    // pairs from start, with the phase counted from the block's first pair.
+    // The window spans the whole block or one half of it.
+    task automatic channel1_sum(input int start, input int count, input real cycles,
+                                output real re, output real im);
+        real a, phase;
+        re = 0.0;
+        im = 0.0;
+        for (int k = 0; k < count; k++) begin
+            a = ((count == PAIRS) ? weight[k] : half_weight[k]) * (first[start + k] - mean1);
+            phase = 2.0 * PI * cycle_fraction(cycles * (start + k));
+            re += a * $cos(phase);
+            im -= a * $sin(phase);
+        end
+    endtask
 
-        tone_cycles = tone_rad / PI;
+    // keeps the candidate where channel 1's power is the highest yet, on the
+    // side of half a cycle a pair where the lag-one value lies
+    task automatic try_peak(input real lag_cycles, input real candidate, inout real best);
+        real re, im;
+        if ((lag_cycles < 0.5) != (candidate < 0.5))
+            return;
+        channel1_sum(0, PAIRS, candidate, re, im);
+        if (re * re + im * im > best) begin
+            best = re * re + im * im;
+            tone_cycles = candidate;
+        end
+    endtask
+
+    // Channel 1 alone cannot tell a tone from its image about half a cycle a
+    // pair (fs/4), which the interleaved lag-one value can, so the peak is
+    // looked for on the lag-one value's side of it. Then channel 1's phase
+    // advance between the two halves of the block refines the peak to about
+    // 1e-9 cycles a pair.
+    task automatic measure_cycles();
+        real re1, im1, re2, im2, lag_cycles, coarse, best;
+
+        // 21 points 4 bins apart, then 2 bins either side of the best, which
+        // is within 2 bins of the peak, leave the peak within half a bin
+        lag_cycles = tone_rad / PI;
+        tone_cycles = lag_cycles;
+        best = -1.0;
+        for (int m = -PEAK_SPAN; m <= PEAK_SPAN; m += PEAK_COARSE)
+            try_peak(lag_cycles, lag_cycles + m / real'(PAIRS), best);
+        coarse = tone_cycles;
+        for (int m = -PEAK_COARSE / 2; m <= PEAK_COARSE / 2; m++)
+            if (m != 0)
+                try_peak(lag_cycles, coarse + m / real'(PAIRS), best);
+
         repeat (2) begin
-            re1 = 0.0;
-            im1 = 0.0;
-            re2 = 0.0;
-            im2 = 0.0;
-            for (int k = 0; k < HALF; k++) begin
-                a = half_weight[k] * (first[k] - mean1);
-                phase = 2.0 * PI * cycle_fraction(tone_cycles * k);
-                re1 += a * $cos(phase);
-                im1 -= a * $sin(phase);
-                a = half_weight[k] * (first[k + HALF] - mean1);
-                phase = 2.0 * PI * cycle_fraction(tone_cycles * (k + HALF));
-                re2 += a * $cos(phase);
-                im2 -= a * $sin(phase);
-            end
+            channel1_sum(0, HALF, tone_cycles, re1, im1);
+            channel1_sum(HALF, HALF, tone_cycles, re2, im2);
             tone_cycles += $atan2(im2 * re1 - re2 * im1, re2 * re1 + im2 * im1) / (2.0 * PI * HALF);
         end
     endtask
