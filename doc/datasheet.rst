@@ -578,8 +578,8 @@ left are given in the following table (sign-off, bench model).
    * - ss_cold
      - 15
      - -1.16 ps
-     - 49
-     - 0.62 ps
+     - 48
+     - -2.44 ps
      - 0.26 ps
    * - ff_hot
      - 11

@@ -124,40 +124,40 @@ the figures of each block are in the datasheet.
 ### 2.1 Run time
 
 The CI run of this release in a clean clone (8 cores, empty HOME, `.ci/run`
-under `/usr/bin/time`, `signoff run -j 4`) took 21.2 minutes of wall time
-and 64.8 CPU-minutes (user plus system), within the plan's 180 CPU-minutes
+under `/usr/bin/time`, `signoff run -j 4`) took 21.8 minutes of wall time
+and 65.4 CPU-minutes (user plus system), within the plan's 180 CPU-minutes
 and the 30-minute aim. Two earlier CI runs, of the benches as they stood
 before the routine's periodic check, on another machine of the same kind,
 took 57.0 and 58.9 minutes and 181.8 and 179.6 CPU-minutes with the same
 figures, so the budget stays open in `signoff/pending` until it holds with
 margin on a loaded host. The CPU time of each bench, summed over its runs
-from a sample of every process every second (60.9 of the 64.8 minutes; the
+from a sample of every process every second (61.7 of the 65.4 minutes; the
 short processes are not all in it), is given below with that of the two
 earlier runs.
 
 | Bench | Runs | CPU-minutes | earlier runs |
 |---|---|---|---|
-| full | 3 corners | 9.0 | 34.4, 32.8 |
-| trim | 9 points | 11.0 | 33.8, 37.8 |
-| gain | 30 seeds | 9.4 | 30.7, 24.7 |
-| model and its trim-buffer fault | 3 corners each | 10.0 | 26.9, 29.5 |
-| skew | 30 seeds | 4.4 | 10.2, 8.9 |
-| power | tt | 4.2 | 9.1, 9.1 |
-| comp | 30 seeds | 2.9 | 6.7, 5.9 |
-| fvf | 3 corners | 1.9 | 6.4, 5.0 |
-| sampler, both configurations | 3 corners each | 2.0 | 4.9, 5.9 |
-| flow | slow and fast Liberty | 1.8 | 4.0, 4.5 |
-| routine cases, RTL and logic benches, startup, trimdc, tap-mux and logic faults | | 2.8 | 4.9, 5.0 |
+| full | 3 corners | 9.4 | 34.4, 32.8 |
+| trim | 9 points | 10.5 | 33.8, 37.8 |
+| gain | 30 seeds | 9.1 | 30.7, 24.7 |
+| model and its trim-buffer fault | 3 corners each | 11.1 | 26.9, 29.5 |
+| skew | 30 seeds | 4.0 | 10.2, 8.9 |
+| power | tt | 4.0 | 9.1, 9.1 |
+| comp | 30 seeds | 3.1 | 6.7, 5.9 |
+| fvf | 3 corners | 1.7 | 6.4, 5.0 |
+| sampler, both configurations | 3 corners each | 1.8 | 4.9, 5.9 |
+| flow | slow and fast Liberty | 1.6 | 4.0, 4.5 |
+| routine cases, RTL and logic benches, startup, trimdc, tap-mux and logic faults | | 4.1 | 4.9, 5.0 |
 
 The CPU time of a run moves with the machine's load: one gain seed run
 alone took 42 CPU-seconds at one hour and 69 at another in the earlier
 runs' setting, and within the same few minutes 42 alone, 57 to 59 each with
 three at once and 69 to 70 each with four; in this run the 30 gain seeds
-took 19 CPU-seconds each on average. Sign-off runs the trim bench at nine
+took 18 CPU-seconds each on average. Sign-off runs the trim bench at nine
 points, of which two repeat a corner's own temperature (ss_cold at -40 C,
-ff_hot at 85 C). The wall time is the spec check (13.5 minutes), whose
+ff_hot at 85 C). The wall time is the spec check (13.4 minutes), whose
 longest single runs are the full bench's corners and the power bench, then
-the planted faults (5.1 minutes), where the model bench's three corners run
+the planted faults (5.0 minutes), where the model bench's three corners run
 one after another on one core.
 
 ## 3 Commands
