@@ -330,16 +330,16 @@ module trim_search
     // Tone check
     // ------------------------------------------------------------------------
 
-    // Windowed transform of channel 1 at the given cycles a pair over count
-    // pairs from start, with the phase counted from the block's first pair.
-    // The window spans the whole block or one half of it.
-    task automatic channel1_sum(input int start, input int count, input real cycles,
+    // Windowed transform of channel 1 at the given cycles a pair, over the
+    // whole block or over the half from start, with the phase counted from
+    // the block's first pair
+    task automatic channel1_sum(input bit whole, input int start, input real cycles,
                                 output real re, output real im);
         real a, phase;
         re = 0.0;
         im = 0.0;
-        for (int k = 0; k < count; k++) begin
-            a = ((count == PAIRS) ? weight[k] : half_weight[k]) * (first[start + k] - mean1);
+        for (int k = 0; k < (whole ? PAIRS : HALF); k++) begin
+            a = (whole ? weight[k] : half_weight[k]) * (first[start + k] - mean1);
             phase = 2.0 * PI * cycle_fraction(cycles * (start + k));
             re += a * $cos(phase);
             im -= a * $sin(phase);
@@ -352,7 +352,7 @@ module trim_search
         real re, im;
         if ((lag_cycles < 0.5) != (candidate < 0.5))
             return;
-        channel1_sum(0, PAIRS, candidate, re, im);
+        channel1_sum(1'b1, 0, candidate, re, im);
         if (re * re + im * im > best) begin
             best = re * re + im * im;
             tone_cycles = candidate;
@@ -362,8 +362,9 @@ module trim_search
     // Channel 1 alone cannot tell a tone from its image about half a cycle a
     // pair (fs/4), which the interleaved lag-one value can, so the peak is
     // looked for on the lag-one value's side of it. Then channel 1's phase
-    // advance between the two halves of the block refines the peak to about
-    // 1e-9 cycles a pair.
+    // advance between the two halves of the block refines the peak; on the
+    // model it came within 1.3e-8 cycles a pair of the tone from -4 to +6.5
+    // dBFS.
     task automatic measure_cycles();
         real re1, im1, re2, im2, lag_cycles, coarse, best;
 
@@ -380,8 +381,8 @@ module trim_search
                 try_peak(lag_cycles, coarse + m / real'(PAIRS), best);
 
         repeat (2) begin
-            channel1_sum(0, HALF, tone_cycles, re1, im1);
-            channel1_sum(HALF, HALF, tone_cycles, re2, im2);
+            channel1_sum(1'b0, 0, tone_cycles, re1, im1);
+            channel1_sum(1'b0, HALF, tone_cycles, re2, im2);
             tone_cycles += $atan2(im2 * re1 - re2 * im1, re2 * re1 + im2 * im1) / (2.0 * PI * HALF);
         end
     endtask

@@ -58,6 +58,12 @@ module tb_trim_search;
         return "early";
     endfunction
 
+    // input amplitude of a tone at the given level, full scale being 512
+    // codes either side of mid-scale
+    function automatic real volts_at(input real level_dbfs);
+        return 512.0 * 10.0 ** (level_dbfs / 20.0) / model.gain_lsb_per_v;
+    endfunction
+
     task automatic tone(input real frequency_hz, input real phase_rad);
         model.set_tone(amplitude_v, frequency_hz, phase_rad, 0.0);
     endtask
@@ -508,8 +514,7 @@ module tb_trim_search;
 
         for (int k = 0; k < 16; k++) begin
             phase = 2.0 * PI * k / (16.0 * period);
-            model.set_tone(512.0 * 10.0 ** (level_dbfs / 20.0) / model.gain_lsb_per_v,
-                           frequency_hz, phase, 0.0);
+            model.set_tone(volts_at(level_dbfs), frequency_hz, phase, 0.0);
             model.bench_skew_ps = skew;
             routine.write_code(6'd32);
             routine.search(amplitude_codes, 6'd32, status, code);
@@ -572,7 +577,7 @@ module tb_trim_search;
             $fatal(1, "tb_trim_search: +case=NAME and +params=FILE are needed");
         model.load_params(params);
         amplitude_codes = 512.0 * 10.0 ** (-1.0 / 20.0);
-        amplitude_v = amplitude_codes / model.gain_lsb_per_v;
+        amplitude_v = volts_at(-1.0);
         tone(TONE_HZ, 0.0);
         wait (rst_n);
 
